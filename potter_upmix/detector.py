@@ -1,0 +1,88 @@
+# ==============================================================================
+#  detector.py  --  detector error after a one-point calibration
+# ==============================================================================
+"""Read the detector bench's levels and print the worst error in dB.
+
+The bench prints one line ``detector_level POUT_DBM CURRENT_A`` per step,
+where POUT_DBM is the output power measured at RF_OUT and CURRENT_A the DC
+current read at ATEST. The step nearest -13 dBm calibrates the detector's
+gain; every other step is then read as power and compared.
+
+    python3 -m potter_upmix.detector run.log
+"""
+
+import math
+import os
+import sys
+
+CALIBRATION_DBM = -13.0
+LOW_DBM = -18.0
+HIGH_DBM = -8.0
+STEPS = 11
+TAG = "detector_level"
+
+
+class LevelError(Exception):
+    """The levels cannot be read or do not cover the range."""
+
+
+def read_levels(path):
+    if not os.path.isfile(path):
+        raise LevelError(f"{path}: no such file")
+    levels = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.startswith(TAG):
+                continue
+            fields = line.split()
+            try:
+                power, current = float(fields[1]), float(fields[2])
+            except (ValueError, IndexError):
+                raise LevelError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            if not (math.isfinite(power) and math.isfinite(current)):
+                raise LevelError(f"{path}:{number}: value is not finite")
+            levels.append((power, current))
+    return levels
+
+
+def check_range(levels):
+    if len(levels) != STEPS:
+        raise LevelError(f"{len(levels)} levels, not {STEPS}")
+    powers = sorted(power for power, _ in levels)
+    if powers[0] > LOW_DBM + 0.5 or powers[-1] < HIGH_DBM - 0.5:
+        raise LevelError(f"levels span {powers[0]:.2f} to {powers[-1]:.2f} dBm, "
+                         f"not {LOW_DBM:g} to {HIGH_DBM:g} dBm")
+    for low, high in zip(powers, powers[1:]):
+        if not 0.5 < high - low < 1.5:
+            raise LevelError(f"levels {low:.2f} and {high:.2f} dBm are not 1 dB apart")
+
+
+def errors_db(levels):
+    """Error of every level, read as power through the calibrated detector."""
+    check_range(levels)
+    if any(current <= 0 for _, current in levels):
+        raise LevelError("a detector current is not positive")
+    calibration = min(levels, key=lambda level: abs(level[0] - CALIBRATION_DBM))
+    power_cal, current_cal = calibration
+    return [power_cal + 10 * math.log10(current / current_cal) - power
+            for power, current in levels]
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m potter_upmix.detector FILE", file=sys.stderr)
+        return 2
+    path = argv[1]
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        errors = errors_db(read_levels(path))
+    except LevelError as error:
+        print(f"detector: {error}", file=sys.stderr)
+        return 1
+    print(f"error_db = {max(abs(error) for error in errors):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

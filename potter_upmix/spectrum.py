@@ -1,0 +1,188 @@
+# ==============================================================================
+#  spectrum.py  --  output lines of one record, in dBc and dBm
+# ==============================================================================
+"""Read a transient record and print the lines of the frequency plan.
+
+A record is exactly 1000/9 ns long, so every line of the plan falls on a
+9 MHz bin of a 2048-point grid and a rectangular window reads it exactly.
+The simulator's own time points are resampled onto that grid by cubic
+interpolation, because linear interpolation leaks about -82 dBc at a 10 ps
+step.
+
+    python3 -m potter_upmix.spectrum chain rf_out.txt
+    python3 -m potter_upmix.spectrum ripple rf_out.txt
+
+A relative file name is taken from $SIGNOFF_DIR where that is set. The file
+is ngspice ``wrdata`` output: the first two columns are time and the signal.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+RECORD_S = 1e-6 / 9
+POINTS = 2048
+BIN_HZ = 1 / RECORD_S
+LOAD_OHM = 50.0
+
+# ------------------------------------------------------------------------------
+#  Frequency plan
+# ------------------------------------------------------------------------------
+
+WANTED_MHZ = 1818
+LINES_MHZ = {
+    "lsb": 1782,
+    "image": 882,
+    "im3": 1746,
+    "carrier": 1800,
+}
+SPURS_MHZ = (1773, 1863)
+BAND_MHZ = (500, 3000)
+
+
+class RecordError(Exception):
+    """The record cannot be read or does not cover a whole record."""
+
+
+# ------------------------------------------------------------------------------
+#  Reading and resampling
+# ------------------------------------------------------------------------------
+
+def read_record(path):
+    """Return time and value arrays from a wrdata file."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such file")
+    times, values = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                time, value = float(fields[0]), float(fields[1])
+            except (ValueError, IndexError):
+                raise RecordError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            if not (math.isfinite(time) and math.isfinite(value)):
+                raise RecordError(f"{path}:{number}: value is not finite")
+            times.append(time)
+            values.append(value)
+    if len(times) < 4:
+        raise RecordError(f"{path}: {len(times)} points, too few for a record")
+    times = np.array(times)
+    values = np.array(values)
+    if np.any(np.diff(times) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return times, values
+
+
+def resample(times, values, start=None):
+    """Cubic resampling of the last whole record onto the 2048-point grid."""
+    if start is None:
+        start = times[-1] - RECORD_S
+    grid = start + np.arange(POINTS) * (RECORD_S / POINTS)
+    if start < times[0] or grid[-1] > times[-1]:
+        raise RecordError(f"the data span {times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns "
+                          f"does not hold a {RECORD_S * 1e9:.3f} ns record")
+    step = np.max(np.diff(times[(times >= start) & (times <= grid[-1])]))
+    if step > RECORD_S / POINTS:
+        raise RecordError(f"a time step of {step * 1e12:.1f} ps is coarser than the grid")
+    index = np.clip(np.searchsorted(times, grid) - 1, 1, len(times) - 3)
+    result = np.zeros(POINTS)
+    for m in range(-1, 3):
+        weight = np.ones(POINTS)
+        for n in range(-1, 3):
+            if n != m:
+                weight *= (grid - times[index + n]) / (times[index + m] - times[index + n])
+        result += weight * values[index + m]
+    return result
+
+
+# ------------------------------------------------------------------------------
+#  Lines
+# ------------------------------------------------------------------------------
+
+def amplitudes(samples):
+    """Peak amplitude of every 9 MHz bin of a rectangular-window record."""
+    if len(samples) != POINTS:
+        raise RecordError(f"a record has {POINTS} points, not {len(samples)}")
+    spectrum = np.abs(np.fft.rfft(samples)) * 2 / POINTS
+    spectrum[0] /= 2
+    return spectrum
+
+
+def bin_of(megahertz):
+    position = megahertz * 1e6 / BIN_HZ
+    index = int(round(position))
+    if abs(position - index) > 1e-9:
+        raise ValueError(f"{megahertz} MHz is not on the {BIN_HZ / 1e6:g} MHz grid")
+    return index
+
+
+def db(ratio):
+    return 20 * math.log10(max(ratio, 1e-30))
+
+
+def dbc(spectrum, megahertz):
+    return db(spectrum[bin_of(megahertz)] / spectrum[bin_of(WANTED_MHZ)])
+
+
+def worst_dbc(spectrum, lines):
+    """Largest of several lines, relative to the wanted line."""
+    return max(dbc(spectrum, line) for line in lines)
+
+
+def wanted_margin_db(spectrum):
+    """Wanted line over the largest other line in the band."""
+    low = math.ceil(BAND_MHZ[0] * 1e6 / BIN_HZ - 1e-9)
+    high = math.floor(BAND_MHZ[1] * 1e6 / BIN_HZ + 1e-9)
+    wanted = bin_of(WANTED_MHZ)
+    others = [spectrum[k] for k in range(low, high + 1) if k != wanted]
+    return db(spectrum[wanted] / max(others))
+
+
+def power_dbm(amplitude, load=LOAD_OHM):
+    return 10 * math.log10(max(amplitude, 1e-30) ** 2 / 2 / load / 1e-3)
+
+
+def chain_figures(spectrum):
+    figures = {
+        "wanted_margin_db": wanted_margin_db(spectrum),
+        "pout_dbm": power_dbm(spectrum[bin_of(WANTED_MHZ)]),
+    }
+    for name, line in LINES_MHZ.items():
+        figures[f"{name}_dbc"] = dbc(spectrum, line)
+    return figures
+
+
+def ripple_figures(spectrum):
+    return {
+        "spur_dbc": worst_dbc(spectrum, SPURS_MHZ),
+        "ripple_wanted_margin_db": wanted_margin_db(spectrum),
+    }
+
+
+FIGURES = {"chain": chain_figures, "ripple": ripple_figures}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in FIGURES:
+        print(f"usage: python3 -m potter_upmix.spectrum {{{'|'.join(FIGURES)}}} FILE", file=sys.stderr)
+        return 2
+    path = argv[2]
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        times, values = read_record(path)
+        spectrum = amplitudes(resample(times, values))
+    except RecordError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+    for name, value in FIGURES[argv[1]](spectrum).items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

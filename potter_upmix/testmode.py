@@ -1,0 +1,111 @@
+# ==============================================================================
+#  testmode.py  --  bias shift across the test-mode steps
+# ==============================================================================
+"""Read the testmode bench's bias branches and print the largest shift.
+
+The record starts at RECORD_START_S and holds seven equal segments: normal
+mode, TSEL0 to TSEL4 in turn, and normal mode again. Each branch is averaged
+over five whole LO1 periods in every segment, after SETTLE_S, and every
+segment is compared with the first.
+
+    python3 -m potter_upmix.testmode testmode.txt control.txt
+
+The first file is the run that steps TSEL, the second a run with TSEL held
+low, which must read almost nothing. Each file is ngspice ``wrdata`` output
+with one time and one current column per branch.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+RECORD_START_S = 40.0889e-9
+RECORD_S = 1e-6 / 9
+SEGMENTS = 7
+SETTLE_S = 3e-9
+WINDOW_S = 5 / 450e6
+
+
+class BranchError(Exception):
+    """The branch file cannot be read or does not cover the record."""
+
+
+def read_branches(path):
+    """Return time and a 2-D array of branch currents, one column a branch."""
+    if not os.path.isfile(path):
+        raise BranchError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise BranchError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            if len(values) < 2 or len(values) % 2 or (rows and len(values) != len(rows[0])):
+                raise BranchError(f"{path}:{number}: {len(values)} columns")
+            if not all(map(math.isfinite, values)):
+                raise BranchError(f"{path}:{number}: value is not finite")
+            rows.append(values)
+    if len(rows) < 2:
+        raise BranchError(f"{path}: {len(rows)} rows, too few")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise BranchError(f"{path}: time does not increase")
+    return time, np.abs(data[:, 1::2])
+
+
+def window_mean(time, values, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise BranchError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the data")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    return np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start)
+
+
+def segment_means(time, currents):
+    """Mean of every branch in every segment: one row a segment."""
+    length = RECORD_S / SEGMENTS
+    means = []
+    for segment in range(SEGMENTS):
+        start = RECORD_START_S + segment * length + SETTLE_S
+        means.append([window_mean(time, column, start, start + WINDOW_S) for column in currents.T])
+    return np.array(means)
+
+
+def largest_shift_pct(means):
+    """Largest relative change of any branch from the first segment, and its branch."""
+    reference = means[0]
+    if np.any(reference <= 0):
+        raise BranchError("a branch carries no current in normal mode")
+    shifts = np.abs(means[1:] - reference) / reference * 100
+    branch = int(np.argmax(np.max(shifts, axis=0)))
+    return float(np.max(shifts)), branch
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m potter_upmix.testmode STEPPED CONTROL", file=sys.stderr)
+        return 2
+    paths = [path if os.path.isabs(path) or not os.environ.get("SIGNOFF_DIR")
+             else os.path.join(os.environ["SIGNOFF_DIR"], path) for path in argv[1:]]
+    try:
+        shift, branch = largest_shift_pct(segment_means(*read_branches(paths[0])))
+        control, _ = largest_shift_pct(segment_means(*read_branches(paths[1])))
+    except BranchError as error:
+        print(f"testmode: {error}", file=sys.stderr)
+        return 1
+    print(f"bias_shift_pct = {shift:.4f}")
+    print(f"bias_shift_branch = {branch}")
+    print(f"testmode_control_pct = {control:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
