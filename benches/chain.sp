@@ -9,19 +9,15 @@ chain -- upmix at the standard stimulus into 50 ohm
 .include $ROOT/benches/stimulus.sp
 
 * ------------------------------------------------------------------------------
-*  Supply and device
+*  Supply and test select
 * ------------------------------------------------------------------------------
 Vsupply VDD_BENCH 0 {vdd}
-Rvdd    VDD_BENCH VDD 0.1
-Rvss    VSS 0 0.1
 Vtsel   tsel_s 0 0
 Rtsel0  tsel_s TSEL0 1k
 Rtsel1  tsel_s TSEL1 1k
 Rtsel2  tsel_s TSEL2 1k
 Rtsel3  tsel_s TSEL3 1k
 Rtsel4  tsel_s TSEL4 1k
-Xdut    BBI_P BBI_N BBQ_P BBQ_N LO1I_P LO1I_N LO1Q_P LO1Q_N LO2I_P LO2I_N LO2Q_P LO2Q_N
-+       IREF RF_OUT TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 ATEST VDD VSS upmix
 
 .control
 save v(RF_OUT) v(VDD_BENCH) i(Vsupply) v(xdut.e) v(xdut.f) v(xdut.buf_in)

@@ -2,13 +2,23 @@
 *  stimulus.sp  --  standard sources and loads around upmix
 * ==============================================================================
 * Included by the benches after they set bb_amplitude and lo_amplitude (V
-* peak per pin). LO pins are trapezoids through 50 ohm that start at their
-* mean value, so the on-chip coupling capacitors start at their final charge.
+* peak per pin). Each bench adds its own supply source on VDD_BENCH and
+* drives TSEL0 to TSEL4. LO pins are trapezoids through 50 ohm that start at
+* their mean value, so the on-chip coupling capacitors start at their final
+* charge.
 
 .param lo_edge      = 75p
 .param lo1_period   = {1/450e6}
 .param lo2_period   = {1/1350e6}
 .param bb_frequency = 18e6
+
+* ------------------------------------------------------------------------------
+*  Device and supply path
+* ------------------------------------------------------------------------------
+Xdut   BBI_P BBI_N BBQ_P BBQ_N LO1I_P LO1I_N LO1Q_P LO1Q_N LO2I_P LO2I_N LO2Q_P LO2Q_N
++      IREF RF_OUT TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 ATEST VDD VSS upmix
+Rvdd   VDD_BENCH VDD 0.1
+Rvss   VSS 0 0.1
 
 * ------------------------------------------------------------------------------
 *  Baseband, Q lagging I

@@ -15,13 +15,9 @@ testmode -- bias currents while TSEL0 to TSEL4 are stepped within one record
 .include $ROOT/benches/stimulus.sp
 
 * ------------------------------------------------------------------------------
-*  Supply and device
+*  Supply and test select
 * ------------------------------------------------------------------------------
 Vsupply VDD_BENCH 0 {vdd}
-Rvdd    VDD_BENCH VDD 0.1
-Rvss    VSS 0 0.1
-Xdut    BBI_P BBI_N BBQ_P BBQ_N LO1I_P LO1I_N LO1Q_P LO1Q_N LO2I_P LO2I_N LO2Q_P LO2Q_N
-+       IREF RF_OUT TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 ATEST VDD VSS upmix
 
 * ------------------------------------------------------------------------------
 *  TSEL steps, one segment each, 1 ns edges through 1 kohm
@@ -43,27 +39,31 @@ Rtsel3  tsel3_s TSEL3 1k
 Rtsel4  tsel4_s TSEL4 1k
 
 .control
-* bias branches: mirror outputs, tails, pair sums and test copies
-save @n.xdut.xbias.xmpc1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc2.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc4.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmpc5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc6.nsg13_lv_pmos[ids]
-save @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xmt2.nsg13_lv_nmos[ids]
-save @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids]
+* bias outputs
+set branches = ( @n.xdut.xbias.xmpc1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc2.nsg13_lv_pmos[ids] )
+set branches = ( $branches @n.xdut.xbias.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc4.nsg13_lv_pmos[ids] )
+set branches = ( $branches @n.xdut.xbias.xmpc5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc6.nsg13_lv_pmos[ids] )
+* first-stage tails and copy
+set branches = ( $branches @n.xdut.xupconverter.xmtail_ii_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_ii_n.nsg13_lv_nmos[ids] )
+set branches = ( $branches @n.xdut.xupconverter.xmtail_qq_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_qq_n.nsg13_lv_nmos[ids] )
+set branches = ( $branches @n.xdut.xupconverter.xmtail_iq_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_iq_n.nsg13_lv_nmos[ids] )
+set branches = ( $branches @n.xdut.xupconverter.xmtail_qi_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_qi_n.nsg13_lv_nmos[ids] )
+set branches = ( $branches @n.xdut.xupconverter.xmcopy.nsg13_lv_nmos[ids] )
+* transconductors and copy
+set branches = ( $branches @n.xdut.xvi_converter.xmip.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmin.nsg13_lv_nmos[ids] )
+set branches = ( $branches @n.xdut.xvi_converter.xmqp.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmqn.nsg13_lv_nmos[ids] )
+set branches = ( $branches @n.xdut.xvi_converter.xmt.nsg13_lv_nmos[ids] )
+* buffer, its copy and the detector
+set branches = ( $branches @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xmt1.nsg13_lv_nmos[ids] )
+set branches = ( $branches @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids] )
+save $branches
 
 tran 10p 151.2n 39.9n 10p
-wrdata testmode.txt @n.xdut.xbias.xmpc1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc2.nsg13_lv_pmos[ids]
-+ @n.xdut.xbias.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc4.nsg13_lv_pmos[ids]
-+ @n.xdut.xbias.xmpc5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc6.nsg13_lv_pmos[ids]
-+ @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xmt2.nsg13_lv_nmos[ids]
-+ @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids]
+wrdata testmode.txt $branches
 
 alterparam tsel_on = 0
 reset
 tran 10p 151.2n 39.9n 10p
-wrdata control.txt @n.xdut.xbias.xmpc1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc2.nsg13_lv_pmos[ids]
-+ @n.xdut.xbias.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc4.nsg13_lv_pmos[ids]
-+ @n.xdut.xbias.xmpc5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc6.nsg13_lv_pmos[ids]
-+ @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xmt2.nsg13_lv_nmos[ids]
-+ @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids]
+wrdata control.txt $branches
 .endc
 .end

@@ -1,0 +1,33 @@
+screen -- gain screen at a baseband 10 dB below the rated level
+* ==============================================================================
+*  screen.sp  --  output and detector current at the screen level
+* ==============================================================================
+* The tester selects DET and applies a baseband 10 dB below the rated 0.5 Vpp,
+* so that every good part lands inside the detector's -18 to -8 dBm range.
+
+.param bb_amplitude = 0.03953
+.param lo_amplitude = 0.3
+.include $ROOT/ip/upmix.sp
+.include $ROOT/benches/stimulus.sp
+
+* ------------------------------------------------------------------------------
+*  Supply and test select
+* ------------------------------------------------------------------------------
+Vsupply VDD_BENCH 0 {vdd}
+Vtsel   tsel_s 0 0
+Vtselon tselon_s 0 {vdd}
+Rtsel0  tselon_s TSEL0 1k
+Rtsel1  tsel_s TSEL1 1k
+Rtsel2  tsel_s TSEL2 1k
+Rtsel3  tsel_s TSEL3 1k
+Rtsel4  tsel_s TSEL4 1k
+
+.control
+save v(RF_OUT) i(Vatest)
+tran 10p 151.2n 39.9n 10p
+wrdata rf_out.txt v(RF_OUT)
+meas tran atest_a avg i(Vatest) from=40.0889n to=151.2n
+let detector_ua = -atest_a * 1e6
+echo "detector_ua = $&detector_ua"
+.endc
+.end

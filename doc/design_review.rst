@@ -1,0 +1,122 @@
+=====================================
+potter-upmix design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, by reviewers who read only
+the specification and the plan and worked each case by hand. A second reading
+of the plan later added two cases (S1 and S2). The table lists every finding,
+its severity, the fix that the design carries and the run or test that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The floating coil shorts E to F at DC. A PMOS diode there sits near
+       0.45 V at ss_cold, and current sources alone leave the node undefined.
+     - Serious
+     - PMOS current-source loads on CMC and a common-mode loop (cmfb) that
+       holds E and F near 0.75 V.
+     - cmfb row at every corner; chain bench prints e_dc_v and f_dc_v
+   * - R2
+     - A ringdown bench without the quads' DC left the PMOS devices in triode,
+       so it passed whatever the stage did.
+     - Serious
+     - The ringdown bench runs the whole top with LO and baseband quiet.
+     - ringdown row at every corner
+   * - R3
+     - The test-mode figure read signal instead of bias, so states differed by
+       tens of percent with nothing switched.
+     - Serious
+     - Baseband held at its common mode, only DC branches read, averaged over
+       whole LO1 periods, and a control run with TSEL held low.
+     - testmode row; testmode_control row (under 0.1 %)
+   * - R4
+     - Output power at ss_hot falls 5 to 7.5 dB below tt, so a -5 dBm target
+       at tt misses -8 dBm.
+     - Serious
+     - Levels aim at -1 dBm at tt with a 13 mA buffer.
+     - pout row at every corner
+   * - R5
+     - The buffer's Vgs left its mirror feed no headroom at 1.08 V with 0.2 V
+       peak at F.
+     - Serious
+     - F near 0.1 V peak and the buffer at gm/ID near 5, AC-coupled, with its
+       gate biased from its own mirror.
+     - chain at ss_cold (function and pout rows)
+   * - R6
+     - Supply ripple reaches the transconductor gates through the IF coils and
+       gives spurs near -37 dBc.
+     - Serious
+     - A 150 MHz high-pass at the transconductor gates, and the loop's
+       reference, loads and negative-resistance source referred to VDD.
+     - supply_spur row at every corner
+   * - R7
+     - Odd LO1 harmonics land on 1782 MHz with no mismatch, near -46 to
+       -50 dBc, which a fundamental-only model cannot reproduce.
+     - Serious
+     - The model is to carry the odd-harmonic paths.
+     - not yet built (the model); the chain prints the nominal lsb at tt
+   * - R8
+     - A record cut at 111.1 ns puts 1818 MHz at bin 201.98 and leaks -40 dBc
+       into the carrier bin.
+     - Serious
+     - A record is exactly 1000/9 ns on a 2048-point grid, resampled by cubic
+       interpolation.
+     - spectrum tests (pure tone under -80 dBc in bin 200, and the 111.1 ns
+       cut shown to leak)
+   * - R9
+     - The model fault could not reach the simulated netlist once the core is
+       extracted.
+     - Serious
+     - The fault is to shorten the resistor in both the schematic and the
+       layout script, with a build step that redraws the core.
+     - not yet built (model, layout and that fault)
+   * - R10
+     - The CI time table left out the extracted core, the model run and the
+       planted faults.
+     - Minor
+     - Recounted; the README records the measured CPU time of the chain and
+       the wall time of a whole CI run.
+     - README results table
+   * - R11
+     - The stated sizes gave 1.7 mV of offset per cell against a 1.5 mV
+       budget.
+     - Minor
+     - The offset budget is 1.5 mV sigma per cell, tails included.
+     - carrier row with mismatch at every corner
+   * - R12
+     - The detector's calibration point was not on its 2 dB grid.
+     - Minor
+     - 1 dB steps from -18 to -8 dBm.
+     - detector bench
+   * - R13
+     - The power table counted the negative-resistance stage twice.
+     - Minor
+     - dse's loads sit inside the second stage's current.
+     - power row at tt
+   * - S1
+     - A kick on one LO2 pin cancels in the balanced quads, so the tank is
+       kicked only in common mode, and an oscillating stage could pass.
+     - Serious
+     - The ringdown bench kicks the tank differentially with a current pulse
+       between E and F through 20 kohm, and gives no figure when the ring is
+       too small to read.
+     - ringdown row
+   * - S2
+     - At the rated baseband level good parts sit up to 7 dB above the
+       detector's verified range, so the gain screen is unverified where it
+       is used.
+     - Serious
+     - The gain screen runs at a baseband 10 dB down (0.158 Vpp
+       differential), and the output must then lie from -18 to -8 dBm.
+     - screen bench and screen_range row at every corner
