@@ -29,10 +29,10 @@ gmid-check: build/gmid/nmos_lv.txt
 # ------------------------------------------------------------------------------
 #  Tests and benches
 # ------------------------------------------------------------------------------
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-chain:
+chain: setup
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
 signoff:

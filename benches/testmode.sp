@@ -4,12 +4,14 @@ testmode -- bias currents while TSEL0 to TSEL4 are stepped within one record
 * ==============================================================================
 * The baseband is held at its common mode so that only DC and whole LO
 * periods remain in the branches read. The second run holds TSEL low and
-* must read almost nothing.
+* must read almost nothing. The record starts at 200 ns, because the
+* transconductor bias node (25 pF) settles from the LO2 start with a time
+* constant near 37 ns and drifts 0.5 % over a record that starts at 40 ns.
 
 .param bb_amplitude = 0
 .param lo_amplitude = 0.3
 .param tsel_on      = 1
-.param record_start = 40.0889n
+.param record_start = 200.0889n
 .param segment      = {1e-6/9/7}
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
@@ -53,17 +55,22 @@ set branches = ( $branches @n.xdut.xupconverter.xmcopy.nsg13_lv_nmos[ids] )
 set branches = ( $branches @n.xdut.xvi_converter.xmip.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmin.nsg13_lv_nmos[ids] )
 set branches = ( $branches @n.xdut.xvi_converter.xmqp.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmqn.nsg13_lv_nmos[ids] )
 set branches = ( $branches @n.xdut.xvi_converter.xmt.nsg13_lv_nmos[ids] )
+* dse loads, negative resistance, copy and common-mode tail
+set branches = ( $branches @n.xdut.xdse.xmle.nsg13_lv_pmos[ids] @n.xdut.xdse.xmlf.nsg13_lv_pmos[ids] )
+set branches = ( $branches @n.xdut.xdse.xmn.nsg13_lv_pmos[ids] @n.xdut.xdse.xmt.nsg13_lv_nmos[ids] )
+set branches = ( $branches @n.xdut.xcmfb.xmt.nsg13_lv_nmos[ids] )
 * buffer, its copy and the detector
 set branches = ( $branches @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xmt1.nsg13_lv_nmos[ids] )
 set branches = ( $branches @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids] )
 save $branches
 
-tran 10p 151.2n 39.9n 10p
+tran 10p 311.2n 199.9n 10p
 wrdata testmode.txt $branches
 
 alterparam tsel_on = 0
 reset
-tran 10p 151.2n 39.9n 10p
+save $branches
+tran 10p 311.2n 199.9n 10p
 wrdata control.txt $branches
 .endc
 .end

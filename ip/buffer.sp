@@ -8,15 +8,15 @@
 * ------------------------------------------------------------------------------
 *  Gate bias
 * ------------------------------------------------------------------------------
-XMD    IB_BUF IB_BUF VSS    VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1   ; 50 uA into a 1:216 copy of XM1
+XMD    IB_BUF IB_BUF VSS    VSS   sg13_lv_nmos w=0.54u l=0.13u ng=1   ; 50 uA into a 1:260 copy of XM1
 XRB    IB_BUF IN         VSS          rppd         w=1u    l=19u           ; 5 kohm, well above the source impedance at F
 
 * ------------------------------------------------------------------------------
 *  Output stage
 * ------------------------------------------------------------------------------
-XM1    drain  IN     VSS    VSS   sg13_lv_nmos w=108u  l=0.13u ng=27  ; 14 mA at tt, gm/ID 5 at 120 uA/um
-XLC    VDD    drain  VSS          coil         l=6n    f0=1818e6      ; choke, 0.2 V drop at 13 mA
-XCT    drain  VSS                 cap_cmim     w=24u   l=24u          ; tunes the choke to 1818 MHz
+XM1    drain  IN     VSS    VSS   sg13_lv_nmos w=140u  l=0.13u ng=35  ; 17 mA at tt, gm/ID 5 at 120 uA/um
+XLC    VDD    drain  VSS          coil         l=6n    f0=1818e6      ; choke, 0.3 V drop at 17 mA
+XCT    drain  VSS                 cap_cmim     w=22u   l=22u          ; tunes the choke to 1818 MHz
 XCO    drain  RF_OUT              cap_cmim     w=50u   l=50u          ; 3.75 pF, 23 ohm at 1818 MHz
 Cwire_out drain VSS 20f                                               ; est. wire
 

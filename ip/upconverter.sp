@@ -16,7 +16,12 @@ XCBIAS      tail_bias    VSS                     cap_cmim      w=20u   l=20u
 
 * test copy
 XMCOPY      copy_source  tail_bias  VSS          VSS  sg13_lv_nmos  w=7.2u  l=2u     ng=1   ; 25 uA at 0.3 V drain
-XMCOPYCAS   IT_MIX       IB_MIX     copy_source  VSS  sg13_lv_nmos  w=40u   l=0.5u   ng=4   ; ID/W 0.6 uA/um at L 0.5 um from the gm/ID table, low Vgs
+XMCOPYCAS   IT_MIX       copy_gate  copy_source  VSS  sg13_lv_nmos  w=40u   l=0.5u   ng=4   ; ID/W 0.6 uA/um at L 0.5 um from the gm/ID table, low Vgs
+* A test-mode step on IT_MIX kicks the cascode gate through its overlap
+* capacitance. The 100 ns filter keeps that charge off the tail bias, which
+* otherwise moved the tails 0.8 %.
+XRCOPYG     IB_MIX       copy_gate  VSS          rppd          w=0.5u  l=192u   b=0       ; 100 kohm
+XCCOPYG     copy_gate    VSS                     cap_cmim      w=52u   l=52u                ; 4 pF
 
 * ------------------------------------------------------------------------------
 *  LO1 coupling

@@ -21,7 +21,7 @@ import sys
 
 import numpy as np
 
-RECORD_START_S = 40.0889e-9
+RECORD_START_S = 200.0889e-9
 RECORD_S = 1e-6 / 9
 SEGMENTS = 7
 SETTLE_S = 3e-9
@@ -57,7 +57,10 @@ def read_branches(path):
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise BranchError(f"{path}: time does not increase")
-    return time, np.abs(data[:, 1::2])
+    currents = np.abs(data[:, 1::2])
+    if np.any(np.ptp(currents, axis=0) == 0):
+        raise BranchError(f"{path}: a branch is constant, so it holds no waveform of the run")
+    return time, currents
 
 
 def window_mean(time, values, start, stop):

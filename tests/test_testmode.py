@@ -19,7 +19,7 @@ def branches(steps, ripple=0.2):
     """Currents with a 450 MHz ripple and a step per segment; steps[b][k] is a fraction."""
     generator = np.random.default_rng(3)
     stop = testmode.RECORD_START_S + testmode.RECORD_S
-    time = np.cumsum(np.concatenate(([0.0], 10e-12 * (0.5 + generator.random(20000)))))
+    time = np.cumsum(np.concatenate(([0.0], 10e-12 * (0.5 + generator.random(int(stop / 5e-12))))))
     time = time[time <= stop + 1e-10]
     columns = []
     for base, shifts in zip((50e-6, 2e-3, 13e-3), steps):
@@ -113,3 +113,12 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     result = run_command(str(path), str(path))
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_constant_branch_fails(tmp_path):
+    time, currents = branches([QUIET, QUIET, QUIET])
+    currents[:, 1] = currents[0, 1]
+    path = write(tmp_path / "control.txt", time, currents)
+    result = run_command(path, path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "constant" in result.stderr

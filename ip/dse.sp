@@ -1,0 +1,65 @@
+* ==============================================================================
+*  dse.sp  --  floating tank with PMOS negative resistance, output at F
+* ==============================================================================
+* XMN is the Colpitts form of eq. (6) in A 900-MHz/1.8-GHz CMOS Transmitter
+* for Dual-Band Applications (Section IV-C): gate coupled to E, drain on F and
+* source at VDD, the AC ground shared with XCE and XCF. With the source on F
+* and the drain grounded instead, the device adds loss rather than cancelling it.
+* F is the drain node, with the same output impedance as E and about
+* 10 % more swing, and sensing there keeps the buffer off the gate path.
+*
+* Finger widths stay at 10 um or less. The lv PMOS model changes bin above
+* that and a 20 um finger carries about 45 % less current at the same bias.
+
+.subckt dse E F CMC OUT IB_DSE IT_DSE VDD VSS
+
+* ------------------------------------------------------------------------------
+*  Tank
+* ------------------------------------------------------------------------------
+XL     E        F        VSS           coil          l=4n    f0=1818e6       ; 45.7 ohm, a loaded Q of 8 gives 0.1 V at F from 1.1 mA
+XCE    E        VSS                    cap_cmim      w=42.8u l=42.8u         ; 2.9 pF, tunes to 1818 MHz with the quads' drains
+XCF    F        VSS                    cap_cmim      w=42.8u l=42.8u
+
+* ------------------------------------------------------------------------------
+*  Loads
+* ------------------------------------------------------------------------------
+XMLE   E        CMC      VDD    VDD    sg13_lv_pmos  w=360u  l=0.2u  ng=36   ; gm/ID 13 at 2.8 uA/um and L 0.2 um from the gm/ID table, 0.15 V VDSAT
+XMLF   F        CMC      VDD    VDD    sg13_lv_pmos  w=360u  l=0.2u  ng=36
+
+* ------------------------------------------------------------------------------
+*  Negative resistance
+* ------------------------------------------------------------------------------
+* XRB and XCC also make XMN look like over 100 pF on the common mode below
+* 40 MHz, which sets the dominant pole of the cmfb loop. Keep their time
+* constant when either is resized.
+XMN    F        gate     VDD    VDD    sg13_lv_pmos  w=190u  l=0.13u ng=19   ; gm 18 mS at gm/ID 10 and 9 uA/um from the gm/ID table, half the coil loss
+XCC    E        gate                   cap_cmim      w=36u   l=36u           ; 1.9 pF, ten times the gate capacitance
+XRB    gate     bias_p   VSS           rppd          w=1u    l=8u            ; 2.1 kohm
+XMP    bias_p   bias_p   VDD    VDD    sg13_lv_pmos  w=5u    l=0.13u ng=1    ; 50 uA, half of one XMN finger
+XCBP   bias_p   VDD                    cap_cmim      w=26u   l=26u           ; 1 pF, holds the gate bias to VDD
+
+* ------------------------------------------------------------------------------
+*  Cascode mirror
+* ------------------------------------------------------------------------------
+XRC    IB_DSE   mirror   VSS           rppd          w=1u    l=13u           ; 3.4 kohm, cascode gates 0.17 V above the mirror gate
+XMB0   mid_in   mirror   VSS    VSS    sg13_lv_nmos  w=16u   l=1u    ng=2    ; gm/ID 12 at 3 uA/um from the gm/ID table
+XMC0   mirror   IB_DSE   mid_in VSS    sg13_lv_nmos  w=40u   l=0.5u  ng=4    ; weak inversion, leaves 0.2 V across XMB0
+XMB1   mid_p    mirror   VSS    VSS    sg13_lv_nmos  w=16u   l=1u    ng=2
+XMC1   bias_p   IB_DSE   mid_p  VSS    sg13_lv_nmos  w=40u   l=0.5u  ng=4
+
+* ------------------------------------------------------------------------------
+*  Test copy
+* ------------------------------------------------------------------------------
+* The cascode gate is driven from the copy drain by XMA, so a test-mode step
+* on IT_DSE neither moves the copy nor reaches IB_DSE.
+XMT    mid_test mirror   VSS    VSS    sg13_lv_nmos  w=8u    l=1u    ng=1    ; half of XMB0, 26 uA
+XMCT   IT_DSE   test_gate mid_test VSS  sg13_lv_nmos  w=4u    l=1u    ng=1    ; L 1 um for output resistance
+XMA    test_gate mid_test VSS    VSS    sg13_lv_nmos  w=4u    l=0.5u  ng=1    ; regulated cascode, holds mid_test near 0.38 V
+XRA    VDD      test_gate VSS          rppd          w=0.5u  l=30u           ; about 20 uA into XMA
+
+* ------------------------------------------------------------------------------
+*  Output
+* ------------------------------------------------------------------------------
+XCO    F        OUT                    cap_cmim      w=28u   l=28u           ; 1.2 pF, 80 to 90 % of F reaches the buffer gate
+
+.ends dse
