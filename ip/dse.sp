@@ -60,6 +60,6 @@ XRA    VDD      test_gate VSS          rppd          w=0.5u  l=30u           ; a
 * ------------------------------------------------------------------------------
 *  Output
 * ------------------------------------------------------------------------------
-XCO    F        OUT                    cap_cmim      w=28u   l=28u           ; 1.2 pF, 80 to 90 % of F reaches the buffer gate
+XCO    F        OUT                    cap_cmim      w=34.6u l=34.6u         ; 1.8 pF, about 87 % of F reaches the buffer gate
 
 .ends dse

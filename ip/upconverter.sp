@@ -56,7 +56,7 @@ Cwire_LOQ_N lo_q_n       VSS        10f      ; est. wire
 
 XMGM_II_P   drain_ii_p   BBI_P        source_ii_p  VSS  sg13_lv_nmos  w=30u  l=1u    ng=4   ; gm/ID 8.4 at L 1 um, ID/W 8.3 uA/um from the gm/ID table
 XMGM_II_N   drain_ii_n   BBI_N        source_ii_n  VSS  sg13_lv_nmos  w=30u  l=1u    ng=4
-XRDEG_II    source_ii_p  source_ii_n  VSS               rppd          w=3.2u l=15u   b=0    ; 1.24 kohm, 48 um^2 for matching
+XRDEG_II    source_ii_p  source_ii_n  VSS               rppd          w=3.2u l=12.1u b=0    ; 1.0 kohm, 39 um^2 for matching
 XMTAIL_II_P source_ii_p  tail_bias    VSS          VSS  sg13_lv_nmos  w=60u  l=2u    ng=5   ; 120 um^2 at gm/ID 7 for a low offset
 XMTAIL_II_N source_ii_n  tail_bias    VSS          VSS  sg13_lv_nmos  w=60u  l=2u    ng=5
 
@@ -71,7 +71,7 @@ XMSW_II_4   IFI_N        lo_i_n       drain_ii_n   VSS  sg13_lv_nmos  w=40u  l=0
 
 XMGM_QQ_P   drain_qq_p   BBQ_P        source_qq_p  VSS  sg13_lv_nmos  w=30u  l=1u    ng=4
 XMGM_QQ_N   drain_qq_n   BBQ_N        source_qq_n  VSS  sg13_lv_nmos  w=30u  l=1u    ng=4
-XRDEG_QQ    source_qq_p  source_qq_n  VSS               rppd          w=3.2u l=15u   b=0
+XRDEG_QQ    source_qq_p  source_qq_n  VSS               rppd          w=3.2u l=12.1u b=0
 XMTAIL_QQ_P source_qq_p  tail_bias    VSS          VSS  sg13_lv_nmos  w=60u  l=2u    ng=5
 XMTAIL_QQ_N source_qq_n  tail_bias    VSS          VSS  sg13_lv_nmos  w=60u  l=2u    ng=5
 
@@ -86,7 +86,7 @@ XMSW_QQ_4   IFI_P        lo_q_n       drain_qq_n   VSS  sg13_lv_nmos  w=40u  l=0
 
 XMGM_IQ_P   drain_iq_p   BBI_P        source_iq_p  VSS  sg13_lv_nmos  w=30u  l=1u    ng=4
 XMGM_IQ_N   drain_iq_n   BBI_N        source_iq_n  VSS  sg13_lv_nmos  w=30u  l=1u    ng=4
-XRDEG_IQ    source_iq_p  source_iq_n  VSS               rppd          w=3.2u l=15u   b=0
+XRDEG_IQ    source_iq_p  source_iq_n  VSS               rppd          w=3.2u l=12.1u b=0
 XMTAIL_IQ_P source_iq_p  tail_bias    VSS          VSS  sg13_lv_nmos  w=60u  l=2u    ng=5
 XMTAIL_IQ_N source_iq_n  tail_bias    VSS          VSS  sg13_lv_nmos  w=60u  l=2u    ng=5
 
@@ -101,7 +101,7 @@ XMSW_IQ_4   IFQ_N        lo_q_n       drain_iq_n   VSS  sg13_lv_nmos  w=40u  l=0
 
 XMGM_QI_P   drain_qi_p   BBQ_P        source_qi_p  VSS  sg13_lv_nmos  w=30u  l=1u    ng=4
 XMGM_QI_N   drain_qi_n   BBQ_N        source_qi_n  VSS  sg13_lv_nmos  w=30u  l=1u    ng=4
-XRDEG_QI    source_qi_p  source_qi_n  VSS               rppd          w=3.2u l=15u   b=0
+XRDEG_QI    source_qi_p  source_qi_n  VSS               rppd          w=3.2u l=12.1u b=0
 XMTAIL_QI_P source_qi_p  tail_bias    VSS          VSS  sg13_lv_nmos  w=60u  l=2u    ng=5
 XMTAIL_QI_N source_qi_n  tail_bias    VSS          VSS  sg13_lv_nmos  w=60u  l=2u    ng=5
 
