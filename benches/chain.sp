@@ -21,6 +21,16 @@ Rtsel4  tsel_s TSEL4 1k
 
 .control
 save v(RF_OUT) v(VDD_BENCH) i(Vsupply) v(xdut.e) v(xdut.f) v(xdut.buf_in)
+
+* block currents
+set first = ( @n.xdut.xupconverter.xmtail_ii_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_ii_n.nsg13_lv_nmos[ids] )
+set first = ( $first @n.xdut.xupconverter.xmtail_qq_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_qq_n.nsg13_lv_nmos[ids] )
+set first = ( $first @n.xdut.xupconverter.xmtail_iq_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_iq_n.nsg13_lv_nmos[ids] )
+set first = ( $first @n.xdut.xupconverter.xmtail_qi_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_qi_n.nsg13_lv_nmos[ids] )
+set second = ( @n.xdut.xvi_converter.xmip.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmin.nsg13_lv_nmos[ids] )
+set second = ( $second @n.xdut.xvi_converter.xmqp.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmqn.nsg13_lv_nmos[ids] )
+set output = ( @n.xdut.xdse.xmn.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] )
+save $first $second $output
 tran 10p 151.2n 39.9n 10p
 wrdata rf_out.txt v(RF_OUT)
 
@@ -30,6 +40,24 @@ meas tran supply_v avg v(VDD_BENCH) from=40.0889n to=151.2n
 meas tran e_avg avg v(xdut.e) from=40.0889n to=151.2n
 meas tran f_avg avg v(xdut.f) from=40.0889n to=151.2n
 meas tran in_pp pp v(xdut.buf_in) from=40.0889n to=151.2n
+let first_a = 0
+foreach branch $first
+  let branch_a = 0
+  meas tran branch_a avg $branch from=40.0889n to=151.2n
+  let first_a = first_a + abs(branch_a)
+end
+let second_a = 0
+foreach branch $second
+  let branch_a = 0
+  meas tran branch_a avg $branch from=40.0889n to=151.2n
+  let second_a = second_a + abs(branch_a)
+end
+meas tran nr_a avg @n.xdut.xdse.xmn.nsg13_lv_pmos[ids] from=40.0889n to=151.2n
+meas tran buffer_a avg @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] from=40.0889n to=151.2n
+let first_stage_ma = first_a * 1000
+let second_stage_ma = second_a * 1000
+let negative_resistance_ma = abs(nr_a) * 1000
+let buffer_ma = abs(buffer_a) * 1000
 let power_mw = -supply_a * supply_v * 1000
 let supply_ma = -supply_a * 1000
 let e_dc_v = e_avg
@@ -40,5 +68,9 @@ echo "supply_ma = $&supply_ma"
 echo "e_dc_v = $&e_dc_v"
 echo "f_dc_v = $&f_dc_v"
 echo "buffer_in_peak_mv = $&buffer_in_peak_mv"
+echo "first_stage_ma = $&first_stage_ma"
+echo "second_stage_ma = $&second_stage_ma"
+echo "negative_resistance_ma = $&negative_resistance_ma"
+echo "buffer_ma = $&buffer_ma"
 .endc
 .end

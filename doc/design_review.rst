@@ -59,7 +59,9 @@ it.
      - Serious
      - A 150 MHz high-pass at the transconductor gates, and the loop's
        reference, loads and negative-resistance source referred to VDD.
-     - supply_spur row at every corner
+     - supply_spur row at every corner (pending: -39.3 dBc at ss_hot, the
+       transconductors run in weak inversion for headroom and are more
+       sensitive to gate common mode than the plan assumed)
    * - R7
      - Odd LO1 harmonics land on 1782 MHz with no mismatch, near -46 to
        -50 dBc, which a fundamental-only model cannot reproduce.
@@ -119,4 +121,6 @@ it.
      - Serious
      - The gain screen runs at a baseband 10 dB down (0.158 Vpp
        differential), and the output must then lie from -18 to -8 dBm.
-     - screen bench and screen_range row at every corner
+     - screen bench and screen_range row at every corner (still open: the
+       gain spread over the corners is 12 dB, wider than the detector's
+       10 dB range, and the row is pending)

@@ -80,3 +80,71 @@ capacitor on IB_VI and a high-pass corner near 250 MHz bring the spur to
 A 23 ns time constant at the LO2 switch gates had not settled by the start of
 the record and left -38 dBc at 1350 MHz. The gate network now settles within
 5 ns, and the LO2 bias diode takes 60 uA so its node settles within 40 ns.
+
+1.10 Negative resistance wired as drawn first added loss
+--------------------------------------------------------
+
+With its source on one tank node and its drain grounded, the PMOS added loss
+instead of cancelling it, and the loaded Q fell from 3.6 to 2.3 at tt. The
+device now has its source at VDD, its drain on F and its gate coupled to E,
+which is the Colpitts form that works with both tank capacitors grounded.
+
+1.11 Wide PMOS fingers changed model bin
+----------------------------------------
+
+PMOS fingers wider than 10 um fall in another model bin and carry about 45 %
+less current at the same bias, so the first dse loads left E and F at 0.65 V.
+Every PMOS finger is now 10 um or less.
+
+1.12 Common-mode loop measured with LO2 stopped
+-----------------------------------------------
+
+An AC loop bench with LO2 held at 0 V starved the quads, so the loads fell to
+0.5 mA and the loop gain at ss_hot was about 1 dB. The cmfb bench now takes
+the loop gain from a transient with LO2 running, and half of the error
+amplifier's current is returned to CMC for about 9 dB more loop gain.
+
+1.13 Test-mode control run read a constant
+------------------------------------------
+
+The testmode bench's second run, with TSEL held low, read exactly 0 %. After
+``reset`` ngspice had dropped the save list, so the run wrote each branch's
+operating-point value at every time point. The deck now saves the branches
+again after ``reset``, and the measurement refuses a branch that is constant.
+
+1.14 Test-mode steps kicked the tail bias
+-----------------------------------------
+
+A step on IT_MIX or IT_DSE reached the shared bias node through the large
+cascode's gate capacitance, moving the first-stage tails 0.8 % and the dse
+loads 1.6 % for tens of ns. The first-stage copy's cascode gate is now fed
+through a 100 kohm and 4 pF filter, and the dse copy has a regulated cascode.
+
+1.15 Bias drift after the LO2 start
+-----------------------------------
+
+The transconductor bias node (25 pF) settles from the LO2 start with a time
+constant near 37 ns, so a record that starts at 40 ns drifts 0.5 % and the
+test-mode control run read 0.9 %. The testmode bench now starts its record at
+200 ns, where the control run reads 0.013 % at tt.
+
+1.16 Output power 4 dB short at ss_hot
+--------------------------------------
+
+The first whole chain gave -12.3 dBm at ss_hot against the -8 dBm row, 9 dB
+below tt. The weak-inversion transconductors lose 2 dB at 105 C, and
+cap_cmim's +10 % detunes both tanks. The IF coils went from 40 to 50 nH with
+the tanks centred near 468 MHz at tt, the output tank was centred 2 % higher,
+the degeneration went from 1.24 to 1.0 kohm, the buffer from 14 to 17 mA and
+its coupling capacitor from 1.2 to 1.8 pF. ss_hot now gives -6.9 dBm and tt
++1.2 dBm, at 29.6 mW.
+
+1.17 Supply spur at the limit
+-----------------------------
+
+The first whole chain gave -39.3 dBc at tt against -40 dBc. Runs with single
+blocks on a clean supply showed two paths of similar size: ripple on the IF
+coils reaching the weak-inversion transconductors in common mode, and the
+ripple at the dse output node. A higher input high-pass corner (0.59 kohm)
+gained 0.8 dB for 1.45 dB of gain and was not kept. After the gain changes of
+the note above the spur reads -40.7 dBc at tt.

@@ -12,8 +12,9 @@ gain; every other step is then read as power and compared.
 """
 
 import math
-import os
 import sys
+
+from potter_upmix.records import RecordError, in_run_folder, read_numbers
 
 CALIBRATION_DBM = -13.0
 LOW_DBM = -18.0
@@ -22,26 +23,15 @@ STEPS = 11
 TAG = "detector_level"
 
 
-class LevelError(Exception):
-    """The levels cannot be read or do not cover the range."""
+LevelError = RecordError
 
 
 def read_levels(path):
-    if not os.path.isfile(path):
-        raise LevelError(f"{path}: no such file")
     levels = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.startswith(TAG):
-                continue
-            fields = line.split()
-            try:
-                power, current = float(fields[1]), float(fields[2])
-            except (ValueError, IndexError):
-                raise LevelError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-            if not (math.isfinite(power) and math.isfinite(current)):
-                raise LevelError(f"{path}:{number}: value is not finite")
-            levels.append((power, current))
+    for number, values in read_numbers(path, TAG):
+        if len(values) != 2:
+            raise LevelError(f"{path}:{number}: {len(values)} values, not power and current")
+        levels.append(tuple(values))
     return levels
 
 
@@ -72,9 +62,7 @@ def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m potter_upmix.detector FILE", file=sys.stderr)
         return 2
-    path = argv[1]
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = in_run_folder(argv[1])
     try:
         errors = errors_db(read_levels(path))
     except LevelError as error:

@@ -17,10 +17,11 @@ is ngspice ``wrdata`` output: the first two columns are time and the signal.
 """
 
 import math
-import os
 import sys
 
 import numpy as np
+
+from potter_upmix.records import RecordError, in_run_folder, read_numbers
 
 RECORD_S = 1e-6 / 9
 POINTS = 2048
@@ -42,36 +43,20 @@ SPURS_MHZ = (1773, 1863)
 BAND_MHZ = (500, 3000)
 
 
-class RecordError(Exception):
-    """The record cannot be read or does not cover a whole record."""
-
-
 # ------------------------------------------------------------------------------
 #  Reading and resampling
 # ------------------------------------------------------------------------------
 
 def read_record(path):
     """Return time and value arrays from a wrdata file."""
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no such file")
-    times, values = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                time, value = float(fields[0]), float(fields[1])
-            except (ValueError, IndexError):
-                raise RecordError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-            if not (math.isfinite(time) and math.isfinite(value)):
-                raise RecordError(f"{path}:{number}: value is not finite")
-            times.append(time)
-            values.append(value)
-    if len(times) < 4:
-        raise RecordError(f"{path}: {len(times)} points, too few for a record")
-    times = np.array(times)
-    values = np.array(values)
+    rows = read_numbers(path)
+    for number, values in rows:
+        if len(values) < 2:
+            raise RecordError(f"{path}:{number}: {len(values)} column, not time and value")
+    if len(rows) < 4:
+        raise RecordError(f"{path}: {len(rows)} points, too few for a record")
+    times = np.array([values[0] for _, values in rows])
+    values = np.array([values[1] for _, values in rows])
     if np.any(np.diff(times) <= 0):
         raise RecordError(f"{path}: time does not increase")
     return times, values
@@ -170,9 +155,7 @@ def main(argv):
     if len(argv) != 3 or argv[1] not in FIGURES:
         print(f"usage: python3 -m potter_upmix.spectrum {{{'|'.join(FIGURES)}}} FILE", file=sys.stderr)
         return 2
-    path = argv[2]
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = in_run_folder(argv[2])
     try:
         times, values = read_record(path)
         spectrum = amplitudes(resample(times, values))

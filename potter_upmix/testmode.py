@@ -15,11 +15,11 @@ low, which must read almost nothing. Each file is ngspice ``wrdata`` output
 with one time and one current column per branch.
 """
 
-import math
-import os
 import sys
 
 import numpy as np
+
+from potter_upmix.records import RecordError, in_run_folder, read_numbers
 
 RECORD_START_S = 200.0889e-9
 RECORD_S = 1e-6 / 9
@@ -28,32 +28,18 @@ SETTLE_S = 3e-9
 WINDOW_S = 5 / 450e6
 
 
-class BranchError(Exception):
-    """The branch file cannot be read or does not cover the record."""
+BranchError = RecordError
 
 
 def read_branches(path):
     """Return time and a 2-D array of branch currents, one column a branch."""
-    if not os.path.isfile(path):
-        raise BranchError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise BranchError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-            if len(values) < 2 or len(values) % 2 or (rows and len(values) != len(rows[0])):
-                raise BranchError(f"{path}:{number}: {len(values)} columns")
-            if not all(map(math.isfinite, values)):
-                raise BranchError(f"{path}:{number}: value is not finite")
-            rows.append(values)
+    rows = read_numbers(path)
+    for number, values in rows:
+        if len(values) < 2 or len(values) % 2 or len(values) != len(rows[0][1]):
+            raise BranchError(f"{path}:{number}: {len(values)} columns")
     if len(rows) < 2:
         raise BranchError(f"{path}: {len(rows)} rows, too few")
-    data = np.array(rows)
+    data = np.array([values for _, values in rows])
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise BranchError(f"{path}: time does not increase")
@@ -96,8 +82,7 @@ def main(argv):
     if len(argv) != 3:
         print("usage: python3 -m potter_upmix.testmode STEPPED CONTROL", file=sys.stderr)
         return 2
-    paths = [path if os.path.isabs(path) or not os.environ.get("SIGNOFF_DIR")
-             else os.path.join(os.environ["SIGNOFF_DIR"], path) for path in argv[1:]]
+    paths = [in_run_folder(path) for path in argv[1:]]
     try:
         shift, branch = largest_shift_pct(segment_means(*read_branches(paths[0])))
         control, _ = largest_shift_pct(segment_means(*read_branches(paths[1])))

@@ -1,0 +1,41 @@
+# ==============================================================================
+#  records.py  --  numeric rows of a bench's output file
+# ==============================================================================
+
+import math
+import os
+
+
+class RecordError(Exception):
+    """A bench's output cannot be read, or does not hold what a figure needs."""
+
+
+def read_numbers(path, tag=None):
+    """Rows of finite numbers, one list a line; with a tag, only lines that start with it."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if tag is not None:
+                if not line.startswith(tag):
+                    continue
+                line = line[len(tag):]
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise RecordError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            if not all(map(math.isfinite, values)):
+                raise RecordError(f"{path}:{number}: value is not finite")
+            rows.append((number, values))
+    return rows
+
+
+def in_run_folder(path):
+    """A relative name is taken from $SIGNOFF_DIR where that is set."""
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path

@@ -26,11 +26,36 @@ ngspice subcircuit in `ip/`, one block a file, sized from the gm/ID tables in
 
 ## 1 Results
 
-The table gives the figures of the last runs, all on the schematic (no block
-is drawn yet), with the corner and run that made each. A row of the
-specification that is not met is listed in `signoff/pending` with its reason.
+The table gives the figures of the last runs, each from `signoff sim
+signoff/upmix.toml BENCH --corner CORNER` on the schematic (no block is drawn
+yet). Rows with mismatch give the worst of six fixed-seed samples. A row of
+the specification that is not met is listed in `signoff/pending` with its
+reason, and CI repeats every figure in its own `signoff run`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Wanted line over every other, 0.5 to 3 GHz (dB) | at least 20 | 41.8 | 48.3 | 42.3 | 38.1 | chain |
+| Output at 1818 MHz (dBm) | at least -8 | 1.2 | -6.9 | -0.7 | 5.3 | chain |
+| Lower sideband, 6 samples (dBc) | at most -30 | -54.5 | -52.8 | -56.9 | -55.9 | chain |
+| IF image, 6 samples (dBc) | at most -30 | -61.2 | -59.2 | -58.3 | -62.5 | chain |
+| Third-order product (dBc) | at most -35 | -53.1 | -48.3 | -46.0 | -54.8 | chain |
+| Carrier, 6 samples (dBc) | at most -30 | -46.7 | -41.2 | -42.8 | -47.9 | chain |
+| Supply spurs (dBc) | at most -40 | -40.7 | **-39.3** | **-39.4** | -43.4 | ripple |
+| Power (mW) | at most 50 at tt | 29.6 | 23.6 | 24.3 | 35.0 | chain |
+| Detector error (dB) | at most 1 | 0.07 | 0.27 | 0.31 | 0.34 | detector |
+| Test-mode bias shift (%) | at most 1 | 0.79 | 0.72 | 0.84 | 0.87 | testmode |
+| Test-mode control run (%) | at most 0.1 | 0.013 | 0.026 | 0.017 | 0.005 | testmode |
+| Common-mode loop phase margin (deg) | at least 45 | 93.2 | 98.2 | 96.7 | 90.1 | cmfb |
+| Ringdown, 5 ns over 1 ns | at most 0.5 | 0.030 | 0.013 | 0.020 | 0.064 | ringdown |
+| Output at the screen level (dBm) | -18 to -8 | **-8.1** | -16.7 | not run | **-3.4** | screen |
+| Model against transistors (dB) | at most 2 | not built | | | | model |
+
+Figures in bold miss their row and stand in `signoff/pending`. The detector
+figure at tt was taken before the buffer current went from 14 to 17 mA.
+
+The chain bench took 116 s of one thread at tt (ngspice 45, measured with
+`/usr/bin/time` on its deck while other runs shared the machine), against a
+budget of 120 s.
 
 ## 2 Set-up and use
 
