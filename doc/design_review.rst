@@ -1,15 +1,14 @@
-=====================================
+======================================
 potter-upmix design review of the plan
-=====================================
+======================================
 
 1. Findings
 ===========
 
-The plan was reviewed before any circuit was drawn, by reviewers who read only
-the specification and the plan and worked each case by hand. A second reading
-of the plan later added two cases (S1 and S2). The table lists every finding,
-its severity, the fix that the design carries and the run or test that covers
-it.
+The plan was reviewed before any circuit was drawn, from the specification and
+the plan alone, with each case worked by hand. A second reading of the plan
+later added two cases (S1 and S2). The table lists every finding, its
+severity, the fix that the design carries and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,11 +56,12 @@ it.
      - Supply ripple reaches the transconductor gates through the IF coils and
        gives spurs near -37 dBc.
      - Serious
-     - A 150 MHz high-pass at the transconductor gates, and the loop's
+     - A high-pass at the transconductor gates (near 250 MHz), a shared
+       source resistor that degenerates only common mode, and the loop's
        reference, loads and negative-resistance source referred to VDD.
-     - supply_spur row at every corner (pending: -39.3 dBc at ss_hot, the
-       transconductors run in weak inversion for headroom and are more
-       sensitive to gate common mode than the plan assumed)
+     - supply_spur row at every corner. The transconductors run in weak
+       inversion for headroom, which the high-pass alone did not cover, so
+       their sources also share a resistor that degenerates common mode only
    * - R7
      - Odd LO1 harmonics land on 1782 MHz with no mismatch, near -46 to
        -50 dBc, which a fundamental-only model cannot reproduce.
@@ -115,8 +115,8 @@ it.
        too small to read.
      - ringdown row
    * - S2
-     - At the rated baseband level good parts sit up to 7 dB above the
-       detector's verified range, so the gain screen is unverified where it
+     - At the rated baseband level good parts sit up to 13 dB above the
+       detector's checked range, so the gain screen is unchecked where it
        is used.
      - Serious
      - The gain screen runs at a baseband 10 dB down (0.158 Vpp

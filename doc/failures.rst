@@ -146,5 +146,18 @@ The first whole chain gave -39.3 dBc at tt against -40 dBc. Runs with single
 blocks on a clean supply showed two paths of similar size: ripple on the IF
 coils reaching the weak-inversion transconductors in common mode, and the
 ripple at the dse output node. A higher input high-pass corner (0.59 kohm)
-gained 0.8 dB for 1.45 dB of gain and was not kept. After the gain changes of
-the note above the spur reads -40.7 dBc at tt.
+gained 0.8 dB for 1.45 dB of gain and was not kept, and returning the output
+tank capacitors to VDD gained 0.3 dB and was not kept either. After the gain
+changes of the note above the spur read -40.7 dBc at tt but -39.3 dBc at
+ss_hot. The four transconductor sources now share one 19 ohm resistor, which
+degenerates only the common mode because the I and Q signal currents sum to
+zero there, with matching resistors under the bias diode and the test copy.
+The spur is now -42.7 dBc at ss_hot, for 0.5 dB of output power.
+
+1.18 Degenerated bias diode slowed the bias settling
+----------------------------------------------------
+
+The resistor under the transconductor bias diode raised the impedance of the
+25 pF bias node, and the test-mode control run read 0.11 % at tt, 200 ns after
+the LO2 start. The node capacitor is now 12.5 pF, which brings the control run
+to 0.04 % and costs 0.6 dB of supply spur at ss_hot.
