@@ -26,36 +26,41 @@ ngspice subcircuit in `ip/`, one block a file, sized from the gm/ID tables in
 
 ## 1 Results
 
-The table gives the figures of the last runs, each from `signoff sim
-signoff/upmix.toml BENCH --corner CORNER` on the schematic (no block is drawn
-yet). Rows with mismatch give the worst of six fixed-seed samples. A row of
-the specification that is not met is listed in `signoff/pending` with its
-reason, and CI repeats every figure in its own `signoff run`.
+The table gives the figures of the CI run of commit 4bbd978 (`.ci/run` on a
+fresh clone, 2026-12-19), all on the schematic, because no block is drawn
+yet. Rows with mismatch give the worst of six fixed-seed samples. A row that
+is not met is listed in `signoff/pending` with its reason. The run ended in
+`SIGNOFF OPEN` with 14 of 16 rows met and the planted fault caught.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Wanted line over every other, 0.5 to 3 GHz (dB) | at least 20 | 41.8 | 48.3 | 42.3 | 38.1 | chain |
-| Output at 1818 MHz (dBm) | at least -8 | 1.2 | -6.9 | -0.7 | 5.3 | chain |
-| Lower sideband, 6 samples (dBc) | at most -30 | -54.5 | -52.8 | -56.9 | -55.9 | chain |
-| IF image, 6 samples (dBc) | at most -30 | -61.2 | -59.2 | -58.3 | -62.5 | chain |
-| Third-order product (dBc) | at most -35 | -53.1 | -48.3 | -46.0 | -54.8 | chain |
-| Carrier, 6 samples (dBc) | at most -30 | -46.7 | -41.2 | -42.8 | -47.9 | chain |
-| Supply spurs (dBc) | at most -40 | -40.7 | **-39.3** | **-39.4** | -43.4 | ripple |
-| Power (mW) | at most 50 at tt | 29.6 | 23.6 | 24.3 | 35.0 | chain |
-| Detector error (dB) | at most 1 | 0.07 | 0.27 | 0.31 | 0.34 | detector |
+| Wanted line over every other, 0.5 to 3 GHz (dB) | at least 20 | 43.3 | 49.0 | 44.4 | 38.9 | chain |
+| Output at 1818 MHz (dBm) | at least -8 | 0.9 | -7.3 | -1.0 | 5.0 | chain |
+| Lower sideband, 6 samples (dBc) | at most -30 | -57.3 | -52.8 | -56.7 | -58.5 | chain |
+| IF image, 6 samples (dBc) | at most -30 | -61.2 | -60.1 | -58.7 | -61.9 | chain |
+| Third-order product (dBc) | at most -35 | -52.8 | -49.0 | -47.2 | -54.0 | chain |
+| Carrier, 6 samples (dBc) | at most -30 | -45.6 | -42.6 | -43.4 | -47.8 | chain |
+| Supply spurs (dBc) | at most -40 | -43.6 | -42.7 | -43.2 | -45.6 | ripple |
+| Power (mW) | at most 50 at tt | 29.5 | | | | chain |
+| Detector error (dB) | at most 1 | 0.04 | 0.27 | 0.31 | 0.34 | detector |
 | Test-mode bias shift (%) | at most 1 | 0.79 | 0.72 | 0.84 | 0.87 | testmode |
-| Test-mode control run (%) | at most 0.1 | 0.013 | 0.026 | 0.017 | 0.005 | testmode |
-| Common-mode loop phase margin (deg) | at least 45 | 93.2 | 98.2 | 96.7 | 90.1 | cmfb |
-| Ringdown, 5 ns over 1 ns | at most 0.5 | 0.030 | 0.013 | 0.020 | 0.064 | ringdown |
-| Output at the screen level (dBm) | -18 to -8 | **-8.1** | -16.7 | not run | **-3.4** | screen |
+| Test-mode control run (%) | at most 0.1 | 0.037 | 0.061 | 0.059 | 0.018 | testmode |
+| Common-mode loop phase margin (deg) | at least 45 | 93.2 | 98.2 | 97.4 | 89.9 | cmfb |
+| Ringdown, 5 ns over 1 ns | at most 0.5 | 0.034 | 0.012 | 0.020 | 0.062 | ringdown |
+| Output at the screen level (dBm) | -18 to -8 | **-8.3** | -17.0 | -10.3 | **-3.7** | screen |
 | Model against transistors (dB) | at most 2 | not built | | | | model |
 
-Figures in bold miss their row and stand in `signoff/pending`. The detector
-figure at tt was taken before the buffer current went from 14 to 17 mA.
+Figures in bold miss their row, which stands in `signoff/pending`. The
+stretch rows on the lower sideband and IF image (at most -40 dBc) are met;
+the model's adjacent-channel spread is not built.
 
-The chain bench took 116 s of one thread at tt (ngspice 45, measured with
-`/usr/bin/time` on its deck while other runs shared the machine), against a
-budget of 120 s.
+Two plots in `doc/plots/` were drawn by `make plots` from the same CI run's
+records: the output spectrum at tt (`chain_spectrum_tt.png`) and the detector
+error at every corner (`detector_error.png`).
+
+The chain bench took 108 s of one thread at tt (ngspice 45, `/usr/bin/time`
+on the deck of that CI run), against a budget of 120 s. The whole CI run took
+1134 s of wall time on 8 cores, against 30 minutes.
 
 ## 2 Set-up and use
 
@@ -92,7 +97,23 @@ The repository holds the following.
 | `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
 | `doc/` | The design review table, the failure notes and the plots |
 
-## 4 Notes
+## 4 Known limitations
+
+LO2 feedthrough at 1350 MHz is not a row of the specification, but with
+mismatch it reaches -24 dBc at the output (the worst of the 24 samples of the
+CI run, at ss_hot), set by the P/N current imbalance of the weak-inversion
+transconductors. The wanted line's margin over every other line is held on
+the nominal netlist only, as the locked rows ask.
+
+The first-stage Gm devices touch the edge of saturation at the baseband peak
+at the slow corners, and the output at ss_hot is 0.7 dB above its row on the
+schematic, before the core's layout parasitics are counted.
+
+The output tank and buffer are assumed to keep lines above 9.2 GHz, which
+would fold into the 2048-point record, far below the band's lines. This was
+not checked.
+
+## 5 Notes
 
 The coil model is listed as a cell in `signoff/upmix.toml`, because the
 sign-off command looks for subcircuits only in the cells' files and the kit,
