@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import subprocess
 import sys
 
@@ -122,3 +123,12 @@ def test_constant_branch_fails(tmp_path):
     result = run_command(path, path)
     assert result.returncode != 0 and result.stdout == ""
     assert "constant" in result.stderr
+
+
+def test_record_start_matches_the_bench():
+    deck = open(os.path.join(ROOT, "benches", "testmode.sp")).read()
+    start = re.search(r"^\.param record_start\s*=\s*([0-9.]+)n", deck, re.M)
+    stop = re.search(r"^tran \S+ ([0-9.]+)n ", deck, re.M)
+    assert start and stop
+    assert float(start.group(1)) * 1e-9 == pytest.approx(testmode.RECORD_START_S, abs=1e-13)
+    assert (float(stop.group(1)) - float(start.group(1))) * 1e-9 == pytest.approx(testmode.RECORD_S, abs=5e-12)
