@@ -60,7 +60,8 @@ error at every corner (`detector_error.png`).
 
 The chain bench took 108 s of one thread at tt (ngspice 45, `/usr/bin/time`
 on the deck of that CI run), against a budget of 120 s. The whole CI run took
-1134 s of wall time on 8 cores, against 30 minutes.
+1134 s of wall time on 8 cores, against 30 minutes, and a repeat on the later
+commit that only added a test gave the same figures in 1139 s.
 
 ## 2 Set-up and use
 
