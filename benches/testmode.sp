@@ -5,8 +5,8 @@ testmode -- bias currents while TSEL0 to TSEL4 are stepped within one record
 * The baseband is held at its common mode so that only DC and whole LO
 * periods remain in the branches read. The second run holds TSEL low and
 * must read almost nothing. The record starts at 200 ns, because the
-* transconductor bias node (25 pF) settles from the LO2 start with a time
-* constant near 37 ns and drifts 0.5 % over a record that starts at 40 ns.
+* transconductor bias node settles from the LO2 start over tens of ns, and a
+* record that started at 40 ns drifted 0.5 % with nothing switched.
 
 .param bb_amplitude = 0
 .param lo_amplitude = 0.3
