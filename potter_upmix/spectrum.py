@@ -38,6 +38,7 @@ LINES_MHZ = {
     "image": 882,
     "im3": 1746,
     "carrier": 1800,
+    "lo2_leak": 1350,
 }
 SPURS_MHZ = (1773, 1863)
 BAND_MHZ = (500, 3000)

@@ -102,6 +102,16 @@ def test_pure_tone_leaks_under_80_dbc_into_carrier_bin():
     assert measured["wanted_margin_db"] > 80
 
 
+def test_lo2_line_of_known_level():
+    times = simulator_times()
+    wanted = 0.28 * np.cos(TWO_PI * 1818e6 * times)
+    leak = 0.028 * np.cos(TWO_PI * 1350e6 * times + 0.7)
+    measured = spectrum.chain_figures(lines_of(times, wanted + leak))
+    assert measured["lo2_leak_dbc"] == pytest.approx(-20.0, abs=0.05)
+    doubled = spectrum.chain_figures(lines_of(times, wanted + 2 * leak))
+    assert doubled["lo2_leak_dbc"] - measured["lo2_leak_dbc"] == pytest.approx(6.02, abs=0.05)
+
+
 def test_record_cut_at_111_1_ns_would_leak():
     times = simulator_times()
     tone = np.cos(TWO_PI * 1818e6 * times)
@@ -141,7 +151,8 @@ def test_command_prints_every_chain_figure(tmp_path):
     result = run_command("chain", path)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["wanted_margin_db", "pout_dbm", "lsb_dbc", "image_dbc", "im3_dbc", "carrier_dbc"]
+    assert names == ["wanted_margin_db", "pout_dbm", "lsb_dbc", "image_dbc", "im3_dbc", "carrier_dbc",
+                     "lo2_leak_dbc"]
 
 
 def test_missing_file_fails(tmp_path):
