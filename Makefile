@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/upmix.toml
 
-.PHONY: all setup gmid gmid-check test chain signoff plots clean
+.PHONY: all setup gmid gmid-check test chain signoff plots headroom crossed mismatch clean
 
 all: gmid-check test
 
@@ -37,6 +37,25 @@ chain: setup
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+#  Runs beyond CI, recorded in doc/
+# ------------------------------------------------------------------------------
+CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs
+CROSSED_BENCHES := ringdown detector cmfb core
+MISMATCH_SIM    := $(SIGNOFF) sim $(CONFIG) chain --corner tt,ss_hot --samples 30 -j 8 --out build/mismatch
+
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold,ss_hot --schematic -j 2 --out build/headroom
+
+crossed:
+	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 8 --out build/crossed
+
+mismatch:
+	@mkdir -p build
+	@echo '$$ $(MISMATCH_SIM)' > build/mismatch.log
+	-$(MISMATCH_SIM) >> build/mismatch.log 2>&1; echo $$? > build/mismatch.status
+	$(PYTHON) -m potter_upmix.mismatch build/mismatch build/mismatch.log $$(cat build/mismatch.status) doc/mismatch.rst
 
 plots:
 	$(PYTHON) -m potter_upmix.plots doc/plots

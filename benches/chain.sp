@@ -23,10 +23,10 @@ Rtsel4  tsel_s TSEL4 1k
 save v(RF_OUT) v(VDD_BENCH) i(Vsupply) v(xdut.e) v(xdut.f) v(xdut.buf_in)
 
 * block currents
-set first = ( @n.xdut.xupconverter.xmtail_ii_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_ii_n.nsg13_lv_nmos[ids] )
-set first = ( $first @n.xdut.xupconverter.xmtail_qq_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_qq_n.nsg13_lv_nmos[ids] )
-set first = ( $first @n.xdut.xupconverter.xmtail_iq_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_iq_n.nsg13_lv_nmos[ids] )
-set first = ( $first @n.xdut.xupconverter.xmtail_qi_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_qi_n.nsg13_lv_nmos[ids] )
+* The first stage is read in its IF coils, because the drawn core's devices
+* are renumbered by extraction.
+set first = ( l.xdut.xif_load.xli_p.l1#branch l.xdut.xif_load.xli_n.l1#branch )
+set first = ( $first l.xdut.xif_load.xlq_p.l1#branch l.xdut.xif_load.xlq_n.l1#branch )
 set second = ( @n.xdut.xvi_converter.xmip.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmin.nsg13_lv_nmos[ids] )
 set second = ( $second @n.xdut.xvi_converter.xmqp.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmqn.nsg13_lv_nmos[ids] )
 set output = ( @n.xdut.xdse.xmn.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] )

@@ -45,12 +45,14 @@ Rtsel4  tsel4_s TSEL4 1k
 set branches = ( @n.xdut.xbias.xmpc1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc2.nsg13_lv_pmos[ids] )
 set branches = ( $branches @n.xdut.xbias.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc4.nsg13_lv_pmos[ids] )
 set branches = ( $branches @n.xdut.xbias.xmpc5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc6.nsg13_lv_pmos[ids] )
-* first-stage tails and copy
-set branches = ( $branches @n.xdut.xupconverter.xmtail_ii_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_ii_n.nsg13_lv_nmos[ids] )
-set branches = ( $branches @n.xdut.xupconverter.xmtail_qq_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_qq_n.nsg13_lv_nmos[ids] )
-set branches = ( $branches @n.xdut.xupconverter.xmtail_iq_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_iq_n.nsg13_lv_nmos[ids] )
-set branches = ( $branches @n.xdut.xupconverter.xmtail_qi_p.nsg13_lv_nmos[ids] @n.xdut.xupconverter.xmtail_qi_n.nsg13_lv_nmos[ids] )
-set branches = ( $branches @n.xdut.xupconverter.xmcopy.nsg13_lv_nmos[ids] )
+* first stage, read in its IF coils and in test_mux
+* The drawn core's devices are renumbered by extraction, so its tails are read
+* as the DC of the IF coils and its copy as the sum of the four test_mux
+* devices on IT_MIX.
+set branches = ( $branches l.xdut.xif_load.xli_p.l1#branch l.xdut.xif_load.xli_n.l1#branch )
+set branches = ( $branches l.xdut.xif_load.xlq_p.l1#branch l.xdut.xif_load.xlq_n.l1#branch )
+set copy = ( @n.xdut.xtest_mux.xma1n.nsg13_lv_nmos[ids] @n.xdut.xtest_mux.xma1p.nsg13_lv_pmos[ids] )
+set copy = ( $copy @n.xdut.xtest_mux.xmv1n.nsg13_lv_nmos[ids] @n.xdut.xtest_mux.xmv1p.nsg13_lv_pmos[ids] )
 * transconductors and copy
 set branches = ( $branches @n.xdut.xvi_converter.xmip.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmin.nsg13_lv_nmos[ids] )
 set branches = ( $branches @n.xdut.xvi_converter.xmqp.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmqn.nsg13_lv_nmos[ids] )
@@ -62,15 +64,23 @@ set branches = ( $branches @n.xdut.xcmfb.xmt.nsg13_lv_nmos[ids] )
 * buffer, its copy and the detector
 set branches = ( $branches @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xmt1.nsg13_lv_nmos[ids] )
 set branches = ( $branches @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids] )
-save $branches
+save $branches $copy
 
 tran 10p 311.2n 199.9n 10p
-wrdata testmode.txt $branches
+let first_copy = 0
+foreach device $copy
+  let first_copy = first_copy + $device
+end
+wrdata testmode.txt $branches first_copy
 
 alterparam tsel_on = 0
 reset
-save $branches
+save $branches $copy
 tran 10p 311.2n 199.9n 10p
-wrdata control.txt $branches
+let first_copy = 0
+foreach device $copy
+  let first_copy = first_copy + $device
+end
+wrdata control.txt $branches first_copy
 .endc
 .end

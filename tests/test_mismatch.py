@@ -1,0 +1,96 @@
+# ==============================================================================
+#  test_mismatch.py  --  mismatch record on made-up run folders
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from potter_upmix import mismatch
+from potter_upmix.records import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIGURES = {"pout_dbm": -3.25, "lsb_dbc": -51.5, "image_dbc": -60.0, "carrier_dbc": -44.0,
+           "lo2_leak_dbc": -38.75}
+
+
+def make_sample(root, name, figures=FIGURES, post=True):
+    folder = root / "spec" / "chain" / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("power_mw = 29.5\nsome ngspice line\n")
+    if post:
+        lines = [f"{key} = {value}" for key, value in figures.items()]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(root, output_lines=("$ signoff sim cfg chain", "row lsb, met: -51.5 dBc")):
+    output = root / "sim.log"
+    output.write_text("\n".join(output_lines) + "\n")
+    target = root / "record.rst"
+    result = subprocess.run([sys.executable, "-m", "potter_upmix.mismatch", str(root), str(output), "0",
+                             str(target)], capture_output=True, text=True, cwd=ROOT)
+    return result, target
+
+
+# ------------------------------------------------------------------------------
+#  Known answers
+# ------------------------------------------------------------------------------
+
+def test_every_sample_in_order(tmp_path):
+    make_sample(tmp_path, "ss_hot_sample_2")
+    make_sample(tmp_path, "tt_sample_10", dict(FIGURES, lsb_dbc=-47.0))
+    make_sample(tmp_path, "tt_sample_9")
+    make_sample(tmp_path, "tt")
+    rows = mismatch.collect(str(tmp_path / "spec" / "chain"))
+    assert [(corner, sample) for corner, sample, _, _ in rows] == [("ss_hot", 2), ("tt", 9), ("tt", 10)]
+    assert rows[2][2]["lsb_dbc"] == -47.0
+    assert rows[1][2]["pout_dbm"] == -3.25
+
+
+def test_record_holds_figures_and_verdicts(tmp_path):
+    make_sample(tmp_path, "tt_sample_1")
+    result, target = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert "   tt, 1, -3.25, -51.50, -60.00, -44.00, -38.75" in text
+    assert "row lsb, met: -51.5 dBc" in text
+    assert "``signoff sim cfg chain``" in text
+
+
+# ------------------------------------------------------------------------------
+#  Missing and garbled input
+# ------------------------------------------------------------------------------
+
+def test_sample_without_post_log_is_a_failed_run(tmp_path):
+    make_sample(tmp_path, "tt_sample_1")
+    make_sample(tmp_path, "tt_sample_2", post=False)
+    result, target = run(tmp_path)
+    assert result.returncode == 1
+    assert "tt sample 2:" in target.read_text()
+    assert "no such file" in target.read_text()
+
+
+def test_sample_without_a_figure_is_a_failed_run(tmp_path):
+    figures = dict(FIGURES)
+    del figures["lo2_leak_dbc"]
+    make_sample(tmp_path, "tt_sample_1", figures)
+    result, target = run(tmp_path)
+    assert result.returncode == 1
+    assert "no lo2_leak_dbc" in target.read_text()
+
+
+def test_garbled_value_fails(tmp_path):
+    folder = make_sample(tmp_path, "tt_sample_1")
+    (folder / "post.log").write_text("lsb_dbc = -4x2\n")
+    with pytest.raises(RecordError):
+        mismatch.read_figures(str(folder))
+
+
+def test_missing_run_folder_fails(tmp_path):
+    result, target = run(tmp_path)
+    assert result.returncode == 1
+    assert "no such folder" in result.stderr
+    assert not target.exists()
