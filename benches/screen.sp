@@ -1,11 +1,13 @@
-screen -- gain screen at a baseband 10 dB below the rated level
+screen -- gain screen at a baseband 13 dB below the rated level
 * ==============================================================================
 *  screen.sp  --  output and detector current at the screen level
 * ==============================================================================
-* The tester selects DET and applies a baseband 10 dB below the rated 0.5 Vpp,
-* so that every good part lands inside the detector's -18 to -8 dBm range.
+* The tester selects DET and applies a baseband 13 dB below the rated 0.5 Vpp
+* (0.112 Vpp), so that every good part lands inside the detector's -18 to
+* -8 dBm range. At that level the corners span about -15.3 to -10.4 dBm, near
+* the middle of the range.
 
-.param bb_amplitude = 0.03953
+.param bb_amplitude = 0.02798
 .param lo_amplitude = 0.3
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp

@@ -8,13 +8,13 @@
 * ------------------------------------------------------------------------------
 *  Gate bias
 * ------------------------------------------------------------------------------
-XMD    IB_BUF IB_BUF VSS    VSS   sg13_lv_nmos w=0.54u l=0.13u ng=1   ; 50 uA into a 1:260 copy of XM1
+XMD    IB_BUF IB_BUF VSS    VSS   sg13_lv_nmos w=0.77u l=0.13u ng=1   ; 50 uA into a 1:260 copy of XM1
 XRB    IB_BUF IN         VSS          rppd         w=1u    l=19u           ; 5 kohm, well above the source impedance at F
 
 * ------------------------------------------------------------------------------
 *  Output stage
 * ------------------------------------------------------------------------------
-XM1    drain  IN     VSS    VSS   sg13_lv_nmos w=140u  l=0.13u ng=35  ; 17 mA at tt, gm/ID 5 at 120 uA/um
+XM1    drain  IN     VSS    VSS   sg13_lv_nmos w=200u  l=0.13u ng=50  ; 17 mA at tt, gm/ID 6 at 85 uA/um, wide because gm follows W here
 XLC    VDD    drain  VSS          coil         l=6n    f0=1818e6      ; choke, 0.3 V drop at 17 mA
 XCT    drain  VSS                 cap_cmim     w=22u   l=22u          ; tunes the choke to 1818 MHz
 XCO    drain  RF_OUT              cap_cmim     w=50u   l=50u          ; 3.75 pF, 23 ohm at 1818 MHz

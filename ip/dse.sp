@@ -16,9 +16,19 @@
 * ------------------------------------------------------------------------------
 *  Tank
 * ------------------------------------------------------------------------------
-XL     E        F        VSS           coil          l=4n    f0=1818e6       ; 45.7 ohm, a loaded Q of 8 gives 0.1 V at F from 1.1 mA
-XCE    E        VSS                    cap_cmim      w=42.8u l=42.8u         ; 2.9 pF, tunes to 1818 MHz with the quads' drains
-XCF    F        VSS                    cap_cmim      w=42.8u l=42.8u
+* The tank is centred high on purpose, near 1.94 GHz at tt with LO quiet. The
+* cap_cmim wcs corner, which comes with the slow corners, brings it down to
+* about 1.86 GHz and bcs takes it up to about 2.04 GHz, so the fast corner,
+* with the most gain upstream, gets the least from the tank.
+XL     E        F        VSS           coil          l=7n    f0=1818e6       ; 80 ohm at 1818 MHz
+XCE    E        VSS                    cap_cmim      w=26u   l=26u           ; 1.05 pF
+XCF    F        VSS                    cap_cmim      w=26u   l=26u
+
+* XRX is most of the tank loss, because XMN cancels most of the coil's. rsil
+* rises about 45 % from -40 to 105 C and 14 % at wcs, so the loaded Q is
+* highest where the weak-inversion transconductors and the first stage give
+* the least. Do not replace it with rppd, whose value barely moves.
+XRX    E        F        VSS           rsil          w=1u    l=50u           ; 360 ohm at 27 C
 
 * ------------------------------------------------------------------------------
 *  Loads
@@ -32,8 +42,8 @@ XMLF   F        CMC      VDD    VDD    sg13_lv_pmos  w=360u  l=0.2u  ng=36
 * XRB and XCC also make XMN look like over 100 pF on the common mode below
 * 40 MHz, which sets the dominant pole of the cmfb loop. Keep their time
 * constant when either is resized.
-XMN    F        gate     VDD    VDD    sg13_lv_pmos  w=190u  l=0.13u ng=19   ; gm 18 mS at gm/ID 10 and 9 uA/um from the gm/ID table, half the coil loss
-XCC    E        gate                   cap_cmim      w=36u   l=36u           ; 1.9 pF, ten times the gate capacitance
+XMN    F        gate     VDD    VDD    sg13_lv_pmos  w=240u  l=0.13u ng=24   ; 48 copies of XMP, gm/ID 10 at 9 uA/um from the gm/ID table
+XCC    E        gate                   cap_cmim      w=36u   l=36u           ; 1.9 pF, eight times the gate capacitance
 XRB    gate     bias_p   VSS           rppd          w=1u    l=8u            ; 2.1 kohm
 XMP    bias_p   bias_p   VDD    VDD    sg13_lv_pmos  w=5u    l=0.13u ng=1    ; 50 uA, half of one XMN finger
 XCBP   bias_p   VDD                    cap_cmim      w=26u   l=26u           ; 1 pF, holds the gate bias to VDD
