@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/upmix.toml
 
-.PHONY: all setup gmid gmid-check test chain signoff plots headroom crossed mismatch clean
+.PHONY: all setup gmid gmid-check test chain signoff plots layout extracted headroom crossed mismatch clean
 
 all: gmid-check test
 
@@ -25,6 +25,20 @@ build/gmid/nmos_lv.txt build/gmid/pmos_lv.txt:
 gmid-check: build/gmid/nmos_lv.txt
 	diff -q gmid/nmos_lv.txt build/gmid/nmos_lv.txt
 	diff -q gmid/pmos_lv.txt build/gmid/pmos_lv.txt
+
+# ------------------------------------------------------------------------------
+#  Layout
+# ------------------------------------------------------------------------------
+# The kit's PCells need KLayout's Python module, which only PYTHON_EXE has.
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set; it must name the Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/upconverter.py build/gds/upconverter.gds
+
+# Magic writes every finger as a device of its own, which doubles the chain's
+# run time, so the benches simulate the extraction with its fingers merged.
+extracted: layout
+	$(SIGNOFF) extract signoff/upconverter.toml upconverter
+	$(PYTHON) -m potter_upmix.netlist build/extracted/upconverter.spice build/extracted/upconverter.merged.spice
 
 # ------------------------------------------------------------------------------
 #  Tests and benches
