@@ -161,3 +161,74 @@ The resistor under the transconductor bias diode raised the impedance of the
 25 pF bias node, and the test-mode control run read 0.11 % at tt, 200 ns after
 the LO2 start. The node capacitor is now 12.5 pF, which brings the control run
 to 0.04 % and costs 0.6 dB of supply spur at ss_hot.
+
+1.19 Second quad drawn with the first quad's IF sides
+-----------------------------------------------------
+
+The first layout script gave every switch quad the pattern of cell II, but
+cell QQ subtracts and has its IF sides crossed. LVS reported lo_q_p and
+lo_q_n wired differently from the schematic. The script now swaps the IF
+sides for cell QQ.
+
+1.20 Neighbouring tracks of different cells coupled LO1 into the baseband
+-------------------------------------------------------------------------
+
+The first drawn core ran every track at a 1.2 um pitch with no shields,
+which left about 11 fF between BBQ_N and drain_ii_p and between source nets
+of different cells. The 2 x LO1 ripple on a switch pair's common source
+reached a baseband gate of the other phase and was mixed back to LO1. The
+450 MHz line on X rose from -116.5 dBc (schematic) to -35.5 dBc and the
+chain's carrier from -66.1 to -36.1 dBc at tt. Complementary pairs now run
+between grounded tracks, which brings the carrier to -61.8 dBc.
+
+1.21 Wiring capacitance cost output at ss_hot
+---------------------------------------------
+
+With the 1.2 um pitch everywhere the wanted IF fell from 134.1 to 128.5 mV
+and the chain's output at ss_hot to -7.84 dBm. Removing groups of extracted
+capacitors from the deck showed that the LO, IF and drain nets shared the
+loss. The LO and IF bands are now at a 2.4 um pitch and the drain and
+baseband band at 1.8 um, with shorter IF tracks, which gives 130.1 mV.
+
+1.22 Tails of five fingers could not be split in halves
+-------------------------------------------------------
+
+Each tail is drawn as two halves of a common-centroid row, which five
+fingers do not allow. The tails are now six fingers of 10 um at the same
+width and area.
+
+1.23 The extracted core doubled the chain's run time
+----------------------------------------------------
+
+Magic writes every finger as a device of its own, so the core's 35 MOS
+devices became 168, 18 of them dummies, and the chain took 214 to 290 s of
+one thread against 150 s. The benches now simulate Magic's extraction with the
+parallel fingers merged into one device each (``make extracted``), which
+keeps every wiring capacitor, sums the junction areas and leaves out the
+shorted dummies. A run on that netlist took 179 s under the same load.
+
+1.24 Output spread of 12.3 dB over the corners
+----------------------------------------------
+
+The output spanned -7.3 dBm at ss_hot to +5.0 dBm at ff_cold, so no single
+screen level fitted the detector's 10 dB range. Stage by stage (stages
+bench), the first stage gave 5.1 dB of that spread, the output tank 3.5 dB,
+the buffer 2.8 dB and the transconductors 2.35 dB, while the input high-pass
+took back 1.45 dB. More bias current was no lever at ss_hot: +25 % in the
+first-stage tails gave +0.19 dB, +19 % in the transconductors +0.65 dB,
++11.5 % in the velocity-saturated buffer +0.15 dB and +19 % in the
+negative-resistance device +0.58 dB. A temperature-proportional bias for
+IB_VI and IB_DSE tracked process as much as temperature (58.6 to 76.3 uA
+over the corners) and was dropped. Detuning the tank and lowering the Q
+boost alone gave 8.4 dB at the rated level, but about 10 dB of spread at the
+screen level, because ss_hot against ss_cold is a temperature effect that
+the capacitor corner does not reach.
+
+The output tank is now centred near 1.94 GHz at tt with a 7 nH coil, and an
+rsil resistor across E and F sets most of its loss. The wcs capacitor corner
+pulls the tank towards 1818 MHz and the bcs corner away from it, and rsil
+rises about 45 % from -40 to 105 C, so the tank gives the most gain where the
+earlier stages give the least. The buffer device went from 140 to 200 um at
+the same current, because its gm follows width once velocity-saturated. On
+the schematic the output is now -2.96 dBm at ss_hot and spans 4.96 dB, and
+the screen runs at 0.112 Vpp, 13 dB below the rated level.
