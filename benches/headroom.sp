@@ -3,7 +3,7 @@ headroom -- saturation margins at the baseband peak
 *  headroom.sp  --  least VDS - VDSAT of the signal-path devices
 * ==============================================================================
 * PSP's vsat output is VDS - VDSS. Device names are those of the schematics,
-* so the bench runs with --schematic.
+* so the bench runs with --schematic. potter_upmix.headroom reads the files.
 
 .param bb_amplitude = 0.125
 .param lo_amplitude = 0.3
@@ -27,43 +27,49 @@ Rtsel4  tsel_s TSEL4 1k
 set gm = ( )
 set lo1_switch = ( )
 foreach cell ii qq iq qi
-  set gm = ( $gm @n.xdut.xupconverter.xmgm_{$cell}_p.nsg13_lv_nmos[vsat] )
-  set gm = ( $gm @n.xdut.xupconverter.xmgm_{$cell}_n.nsg13_lv_nmos[vsat] )
+  set gm = ( $gm @n.xdut.xupconverter.xmgm_{$cell}_p.nsg13_lv_nmos )
+  set gm = ( $gm @n.xdut.xupconverter.xmgm_{$cell}_n.nsg13_lv_nmos )
   foreach index 1 2 3 4
-    set lo1_switch = ( $lo1_switch @n.xdut.xupconverter.xmsw_{$cell}_{$index}.nsg13_lv_nmos[vsat] )
+    set lo1_switch = ( $lo1_switch @n.xdut.xupconverter.xmsw_{$cell}_{$index}.nsg13_lv_nmos )
   end
 end
-set transconductor = ( )
-foreach name xmip xmin xmqp xmqn
-  set transconductor = ( $transconductor @n.xdut.xvi_converter.{$name}.nsg13_lv_nmos[vsat] )
-end
+set transconductor = ( @n.xdut.xvi_converter.xmip.nsg13_lv_nmos @n.xdut.xvi_converter.xmin.nsg13_lv_nmos )
+set transconductor = ( $transconductor @n.xdut.xvi_converter.xmqp.nsg13_lv_nmos @n.xdut.xvi_converter.xmqn.nsg13_lv_nmos )
 set lo2_switch = ( )
 foreach index 1 2 3 4 5 6 7 8
-  set lo2_switch = ( $lo2_switch @n.xdut.xssb_mixer.xm{$index}.nsg13_lv_nmos[vsat] )
+  set lo2_switch = ( $lo2_switch @n.xdut.xssb_mixer.xm{$index}.nsg13_lv_nmos )
 end
-save $gm $lo1_switch $transconductor $lo2_switch
+
+* margin and current of every device
+set margins = ( )
+set currents = ( )
+foreach device $gm $lo1_switch $transconductor $lo2_switch
+  set margins = ( $margins {$device}[vsat] )
+  set currents = ( $currents {$device}[ids] )
+end
+save $margins $currents
 tran 10p 151.2n 39.9n 10p
 
-* least margin of each group over the record
-let gm_mv = 1e4
+* one file a group, margin and current of each device in turn
+set columns = ( )
 foreach device $gm
-  let gm_mv = min(gm_mv, vecmin($device) * 1000)
+  set columns = ( $columns {$device}[vsat] {$device}[ids] )
 end
-let lo1_switch_mv = 1e4
+wrdata gm.txt $columns
+set columns = ( )
 foreach device $lo1_switch
-  let lo1_switch_mv = min(lo1_switch_mv, vecmin($device) * 1000)
+  set columns = ( $columns {$device}[vsat] {$device}[ids] )
 end
-let transconductor_mv = 1e4
+wrdata lo1_switch.txt $columns
+set columns = ( )
 foreach device $transconductor
-  let transconductor_mv = min(transconductor_mv, vecmin($device) * 1000)
+  set columns = ( $columns {$device}[vsat] {$device}[ids] )
 end
-let lo2_switch_mv = 1e4
+wrdata transconductor.txt $columns
+set columns = ( )
 foreach device $lo2_switch
-  let lo2_switch_mv = min(lo2_switch_mv, vecmin($device) * 1000)
+  set columns = ( $columns {$device}[vsat] {$device}[ids] )
 end
-echo "headroom_gm_mv = $&gm_mv"
-echo "headroom_lo1_switch_mv = $&lo1_switch_mv"
-echo "headroom_transconductor_mv = $&transconductor_mv"
-echo "headroom_lo2_switch_mv = $&lo2_switch_mv"
+wrdata lo2_switch.txt $columns
 .endc
 .end

@@ -7,14 +7,15 @@
 * ------------------------------------------------------------------------------
 *  LO2 gate bias
 * ------------------------------------------------------------------------------
-* The replica diode runs at about twice the transconductor current density, so
-* the switch gates sit about 60 mV above the transconductor gates and follow
-* them over the corners. That splits the headroom at E = 0.5 V between the
-* switches and the transconductors. The diode takes 60 uA so that the node,
-* loaded by the four coupling capacitors, settles within 40 ns of the LO2 start.
+* The replica diode runs at about ten times the transconductor current density,
+* so the quads' common sources sit high enough above the degenerated
+* transconductors. This splits the headroom at the baseband peak between the
+* switches and the transconductors, and both keep a positive margin at ss_cold
+* and ss_hot. The diode takes about 60 uA so that the node, loaded by the four
+* coupling capacitors, settles before the record starts.
 
 XRL     VDD    BL     VSS           rppd          w=0.5u   l=20u    b=0    ; about 60 uA
-XML     BL     BL     VSS    VSS    sg13_lv_nmos  w=4.8u   l=0.13u  ng=3   ; 13 uA/um against 6.7 uA/um in the transconductors
+XML     BL     BL     VSS    VSS    sg13_lv_nmos  w=0.8u   l=0.13u  ng=1   ; about 70 uA/um against 7.3 uA/um in the transconductors
 XCL     BL     VSS                  cap_cmim      w=37u    l=37u           ; 2 pF
 
 * ------------------------------------------------------------------------------

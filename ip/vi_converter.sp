@@ -10,12 +10,13 @@
 * Supply ripple reaches all four gates in common mode through the IF coils and
 * returns through this node, so the node is held down with a large capacitor.
 * Any impedance left here lowers the high-pass corner that the ripple sees. It
-* is kept at 12.5 pF because the degenerated diode is slower, and with 25 pF
-* the bias still drifted 0.1 % 200 ns after the LO2 start.
+* is kept at 8 pF because the degenerated diode is slow. With 25 pF the bias
+* still drifted 0.1 % 200 ns after the LO2 start, and with 12.5 pF it did so
+* again once the diode's resistor grew to 2.6 kohm.
 
-XMB     IB_VI  IB_VI  diode_source VSS sg13_lv_nmos w=6.15u l=0.13u ng=1 ; 1:24.4 to a transconductor, trimmed for 4.0 mA at tt
-XRBS    diode_source VSS VSS     rppd          w=1u     l=6.2u   b=0    ; 1.6 kohm, the same drop as XRCS at 50 uA
-XCB     IB_VI  VSS                  cap_cmim      w=91u    l=91u           ; 12.5 pF
+XMB     IB_VI  IB_VI  diode_source VSS sg13_lv_nmos w=6.0u l=0.2u ng=1 ; 1:29 to a transconductor, trimmed for 5.4 mA at tt
+XRBS    diode_source VSS VSS     rppd          w=1u     l=10u    b=0    ; 2.6 kohm, the same drop as XRSIP at 50 uA
+XCB     IB_VI  VSS                  cap_cmim      w=73u    l=73u           ; 8 pF
 
 * ------------------------------------------------------------------------------
 *  Input high-pass
@@ -42,16 +43,26 @@ XRQN    GQN    IB_VI  VSS           rppd          w=2u     l=7u     b=0
 * The devices run in weak inversion, at gm/ID near 15 rather than 8, so that
 * VDSAT is about 0.15 V. Only then do the transconductors and the switches
 * above them both stay in saturation with E or F at 0.5 V over the corners.
+*
+* The P/N current balance sets the LO2 line, because each quad chops the DC
+* difference of its pair. At L = 0.13 um the kit's length mismatch alone moves
+* the current about 4 % (one sigma), so L is 0.2 um, where it moves 1.2 %.
 
-XMIP    SI_P   GIP    common_source VSS    sg13_lv_nmos  w=150u   l=0.13u  ng=24  ; gm/ID 15 at 6.7 uA/um and L 0.13 um from the gm/ID table
-XMIN    SI_N   GIN    common_source VSS    sg13_lv_nmos  w=150u   l=0.13u  ng=24
-XMQP    SQ_P   GQP    common_source VSS    sg13_lv_nmos  w=150u   l=0.13u  ng=24
-XMQN    SQ_N   GQN    common_source VSS    sg13_lv_nmos  w=150u   l=0.13u  ng=24
+XMIP    SI_P   GIP    SIP    VSS    sg13_lv_nmos  w=174u   l=0.2u   ng=24  ; gm/ID 14 at 7.8 uA/um and L 0.2 um from the gm/ID table
+XMIN    SI_N   GIN    SIN    VSS    sg13_lv_nmos  w=174u   l=0.2u   ng=24
+XMQP    SQ_P   GQP    SQP    VSS    sg13_lv_nmos  w=174u   l=0.2u   ng=24
+XMQN    SQ_N   GQN    SQN    VSS    sg13_lv_nmos  w=174u   l=0.2u   ng=24
 
-* The four sources share one resistor. The I and Q signal currents sum to
-* zero there, so only common mode is degenerated, and supply ripple that
-* reaches the gates through the IF coils moves the gm about 3 dB less.
-XRCS    common_source VSS VSS       rppd          w=100u   l=7.3u   b=0    ; 19 ohm, 78 mV at 4 mA
+* Each source has its own resistor, so the DC difference of a pair is
+* degenerated too, while a capacitor across the pair shorts the IF difference.
+* In parallel the four resistors give the common mode 25 ohm, more than the
+* shared 19 ohm resistor they replace, so the ripple rejection is kept.
+XRSIP   SIP    VSS    VSS           rppd          w=19.5u  l=7.3u   b=0    ; 100 ohm, 0.14 V at 1.36 mA
+XRSIN   SIN    VSS    VSS           rppd          w=19.5u  l=7.3u   b=0
+XRSQP   SQP    VSS    VSS           rppd          w=19.5u  l=7.3u   b=0
+XRSQN   SQN    VSS    VSS           rppd          w=19.5u  l=7.3u   b=0
+XCSI    SIP    SIN                  cap_cmim      w=115u   l=115u          ; 20 pF, 17 ohm at 468 MHz
+XCSQ    SQP    SQN                  cap_cmim      w=115u   l=115u
 
 * ------------------------------------------------------------------------------
 *  Test copy
@@ -60,8 +71,8 @@ XRCS    common_source VSS VSS       rppd          w=100u   l=7.3u   b=0    ; 19 
 * driven from the copy drain by XMA (regulated cascode). The copy then moves
 * less than 1 % as IT_VI goes from 0.6 V to VDD.
 
-XMT     TC     IB_VI  copy_source VSS  sg13_lv_nmos  w=3.75u  l=0.13u  ng=1   ; 1:40 copy of a transconductor, about 23 uA
-XRTS    copy_source VSS VSS         rppd          w=0.5u   l=6.4u   b=0    ; 3.3 kohm, the same drop at 23 uA
+XMT     TC     IB_VI  copy_source VSS  sg13_lv_nmos  w=4.35u  l=0.2u   ng=1   ; 1:40 copy of a transconductor, about 34 uA
+XRTS    copy_source VSS VSS         rppd          w=0.5u   l=7.8u   b=0    ; 4 kohm, the same drop at 34 uA
 XMTC    IT_VI  VC     TC     VSS    sg13_lv_nmos  w=4u     l=1u     ng=1   ; L 1 um for output resistance
 XMA     VC     TC     VSS    VSS    sg13_lv_nmos  w=4u     l=0.5u   ng=1   ; holds TC near 0.38 V
 XRC     VDD    VC     VSS           rppd          w=0.5u   l=30u    b=0    ; about 23 uA into XMA
