@@ -46,10 +46,10 @@ extracted: layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-chain: setup
+chain: setup extracted
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
-signoff:
+signoff: extracted
 	$(SIGNOFF) run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -59,13 +59,13 @@ CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_c
 CROSSED_BENCHES := ringdown detector cmfb core
 MISMATCH_SIM    := $(SIGNOFF) sim $(CONFIG) chain --corner tt,ss_hot --samples 30 -j 8 --out build/mismatch
 
-headroom:
+headroom: extracted
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold,ss_hot --schematic -j 2 --out build/headroom
 
-crossed:
+crossed: extracted
 	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 8 --out build/crossed
 
-mismatch:
+mismatch: extracted
 	@mkdir -p build
 	@echo '$$ $(MISMATCH_SIM)' > build/mismatch.log
 	-$(MISMATCH_SIM) >> build/mismatch.log 2>&1; echo $$? > build/mismatch.status

@@ -82,7 +82,8 @@ severity, the fix that the design carries and the run or test that covers it.
      - Serious
      - The fault is to shorten the resistor in both the schematic and the
        layout script, with a build step that redraws the core.
-     - not yet built (model, layout and that fault)
+     - not yet built (the model and that fault); the core is drawn and
+       every bench simulates its extraction
    * - R10
      - The CI time table left out the extracted core, the model run and the
        planted faults.
@@ -119,8 +120,75 @@ severity, the fix that the design carries and the run or test that covers it.
        detector's checked range, so the gain screen is unchecked where it
        is used.
      - Serious
-     - The gain screen runs at a baseband 10 dB down (0.158 Vpp
+     - The gain screen runs at a baseband 13 dB down (0.112 Vpp
        differential), and the output must then lie from -18 to -8 dBm.
-     - screen bench and screen_range row at every corner (still open: the
-       gain spread over the corners is 12 dB, wider than the detector's
-       10 dB range, and the row is pending)
+       The corner spread was narrowed first (R14).
+     - screen bench and screen_range row at every corner
+
+2. Review of the first cut
+==========================
+
+The first cut on the schematic was read as netlists and run over every
+corner and mismatch sample. Its findings and the crossed corners are listed
+below with the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - pout at ss_hot was -7.30 dBm, 0.7 dB above its row before the
+       core's parasitics, and the output spanned 12.3 dB over the corners,
+       so no single screen level fitted the detector's range.
+     - Serious
+     - The output tank is centred near 1.94 GHz at tt and loaded by an
+       rsil resistor whose value rises with temperature and the wcs corner,
+       so it gives the most gain where the earlier stages give the least.
+       The buffer device is wider at the same current.
+     - pout row on the extracted core; screen_range row; stages bench
+   * - R15
+     - With mismatch the LO2 line at 1350 MHz reached -24.4 dBc: the
+       minimum-length transconductors' length and threshold mismatch gave
+       4 to 15 % P/N imbalance, which the quads chop.
+     - Serious
+     - Transconductors at L = 0.2 um, each with its own source resistor
+       and a capacitor across each pair's sources for the IF.
+     - lo2_leak row (6 samples a corner); imbalance bench
+   * - R16
+     - The first-stage Gm devices leave saturation at the baseband peak at
+       the slow corners.
+     - Minor
+     - Margins measured. At ss_hot the Gm devices are 29 mV into triode at
+       the baseband peak, averaged over an LO1 period, and the LO1 switches
+       keep 30 mV. The whole chain compresses 0.43 dB at ss_hot and
+       0.75 dB at ss_cold, and im3 stays 14 dB inside its row, so the
+       margin was not raised. The input common mode, set by the bench, and
+       the LO1 bias at VDD leave no lever short of a lower input common
+       mode.
+     - headroom bench; the README's headroom table
+   * - R17
+     - The nominal netlist has a line at 1764 MHz, the carrier less twice
+       the baseband (-38.9 dBc at ff_cold), with no known path.
+     - Minor
+     - Path found. The line is absent at the IF (414 MHz at -90 dBc) and
+       in the quads' channel currents (-70 dBc), but present at E - F
+       (-41.5 dBc) even with a clean 468 MHz IF. It is made at E and F by
+       the nonlinear charge of the switch drains and the dse and cmfb
+       devices, as 2 LO2 - 2 IF. That mechanism is inferred from the
+       stage levels and was not checked device by device. It is no row.
+     - lines and second_stage benches at ff_cold on the nominal netlist
+   * - X1
+     - At the crossed corners the detector missed its row: 4.9 dB at ff,
+       1.08 V and 105 C, and 1.23 dB at sf, 1.08 V and 105 C, from PMOS
+       leakage onto ATEST.
+     - Serious
+     - Open. Three attempts cut the leakage to under 25 nA and the error to
+       0.2 dB but raised the test-mode shift over its row (failure note
+       1.26). The fix needs a first-stage copy that is stiffer against its
+       drain step, inside the drawn core.
+     - detector_hot row (ff, 1.08 V, 105 C), pending; make crossed

@@ -232,3 +232,58 @@ earlier stages give the least. The buffer device went from 140 to 200 um at
 the same current, because its gm follows width once velocity-saturated. On
 the schematic the output is now -2.96 dBm at ss_hot and spans 4.96 dB, and
 the screen runs at 0.112 Vpp, 13 dB below the rated level.
+
+1.25 LO2 line at -24 dBc with mismatch
+--------------------------------------
+
+With mismatch the 1350 MHz line reached -24.4 dBc at ss_hot. The imbalance
+bench, which runs the chain's netlist so that it gets the same mismatch
+draws, gave a combined P/N imbalance of the transconductor pairs of 4.0 to
+14.5 % over six samples, and the chain's LO2 line followed it as
+20 log(imbalance in %) - 48 dB within 0.6 dB. At L = 0.13 um the kit's fixed
+length mismatch alone moves the current 3.9 % per sigma, more than the
+threshold term (about 1.3 %). The transconductors are now 0.2 um long, where
+the length term is 1.2 %, and each has its own 100 ohm source resistor, so
+the DC difference of a pair is degenerated too, while a 20 pF capacitor
+across each pair's sources shorts the IF difference. The four resistors give
+the common mode 25 ohm, against 19 ohm from the shared resistor before, so
+the ripple rejection is kept. The worst of six samples is now -38.9 dBc at
+ss_hot.
+
+Three steps of that change failed first. The imbalance bench first used an
+operating point, which read 2.9 mA where the chain's transient reads
+3.8 mA, and now averages a transient with LO2 running. At 0.2 um and an
+unchanged 4.0 mA the larger gates cost 0.66 dB of output at tt, so the
+current went to 5.4 mA and the LO2 gate bias was raised to keep the
+transconductors' headroom. With the 12.5 pF bias capacitor and the larger
+diode resistor the test-mode control run read 0.101 % at ss_hot, because the
+dse loads follow the slow bias settling. The capacitor is now 8 pF (0.061 %),
+which costs 0.5 dB of supply spur at ss_hot (-43.5 dBc).
+
+1.26 Detector error of 4.9 dB at a crossed corner
+-------------------------------------------------
+
+At ff, 1.08 V and 105 C, outside the locked corners, the detector read
+4.9 dB off after its one-point calibration, and 1.23 dB at sf, 1.08 V and
+105 C. The minimum-length PMOS devices of the test multiplexer, off at
+VSG = 0, leak 0.28 uA onto ATEST from the deselected copies and from DET's
+steering device, against 0.1 to 0.4 uA of detector current at -18 dBm. The
+crossing is kept as the own row detector_hot, which stays pending after
+three attempts, each run with the detector bench at the hot crossings and
+the testmode bench at the locked corners:
+
+1. Every facing PMOS at 10 um by 0.5 um: 17 nA of leakage and 0.16 dB of
+   error at ff_hot_low, but the test-mode shift of the first-stage copy rose
+   from 0.87 to 1.08 % at ff_cold, over its row.
+2. Transmission-gate PMOS devices at 6 um by 0.3 um, smaller in gate area
+   than before, and DET's steering device at 0.5 um: 24 nA and 0.19 dB, but
+   1.05 % at ss_cold.
+3. As attempt 2 with the transmission-gate NMOS widened from 10 to 40 um,
+   which holds IT_MIX 33 mV closer to ATEST at ss_cold: 0.22 dB, 0.96 % at
+   ss_cold and 1.09 % at ff_cold.
+
+The extra shift appears while IT_MIX is selected and decays over the next
+segments, so it comes from the transmission gates' edges reaching the
+first-stage copy, whose cascode gate sits behind a 400 ns filter inside the
+drawn core. The test multiplexer keeps its first sizes. A fix needs that
+copy to be stiffer against its drain step, which changes the drawn core.

@@ -7,8 +7,9 @@ is mixed with quadrature LO1 (450 MHz) by four degenerated Gilbert cells whose
 currents add into two LC tanks, so the IF is in quadrature with no RC-CR
 network. Grounded-source transconductors drive two Gilbert quads on quadrature
 LO2 (1350 MHz), whose currents add into a floating coil. A PMOS negative
-resistance doubles the coil's Q and gives a single-ended output for a
-common-source 50 ohm buffer. The architecture follows A 900-MHz/1.8-GHz CMOS
+resistance cancels most of the coil's loss, an rsil resistor across the
+coil sets the tank's Q so that the gain falls at the fast cold corner, and
+the tank gives a single-ended output for a common-source 50 ohm buffer. The architecture follows A 900-MHz/1.8-GHz CMOS
 Transmitter for Dual-Band Applications (B. Razavi, IEEE Journal of
 Solid-State Circuits, 1999), Sections III and IV.
 
@@ -22,67 +23,118 @@ Solid-State Circuits, 1999), Sections III and IV.
 
 The wanted line is LO2 + LO1 + BB = 1818 MHz. Every circuit is a hand-written
 ngspice subcircuit in `ip/`, one block a file, sized from the gm/ID tables in
-`gmid/`, which `make gmid` generates.
+`gmid/`, which `make gmid` generates. The first stage is drawn by
+`layout/upconverter.py` from the kit's PCells, with its Gm devices and tails
+in common-centroid rows between dummies.
 
 ## 1 Results
 
-The table gives the figures of the CI run of commit 4bbd978 (`.ci/run` on a
-fresh clone, 2026-12-19), all on the schematic, because no block is drawn
-yet. Rows with mismatch give the worst of six fixed-seed samples. A row that
-is not met is listed in `signoff/pending` with its reason. The run ended in
-`SIGNOFF OPEN` with 14 of 16 rows met and the planted fault caught.
+The table gives the figures of the CI run of commit @@COMMIT (`.ci/run` on a
+fresh clone with an empty HOME, @@DATE). The first stage (`upconverter`) is
+drawn, and every bench simulates its extraction with the parallel fingers
+merged (`make extracted`); every other block is simulated on its schematic
+with estimated wire loads. Rows with mismatch give the worst of six
+fixed-seed samples. The run ended in @@VERDICT.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Wanted line over every other, 0.5 to 3 GHz (dB) | at least 20 | 43.3 | 49.0 | 44.4 | 38.9 | chain |
-| Output at 1818 MHz (dBm) | at least -8 | 0.9 | -7.3 | -1.0 | 5.0 | chain |
-| Lower sideband, 6 samples (dBc) | at most -30 | -57.3 | -52.8 | -56.7 | -58.5 | chain |
-| IF image, 6 samples (dBc) | at most -30 | -61.2 | -60.1 | -58.7 | -61.9 | chain |
-| Third-order product (dBc) | at most -35 | -52.8 | -49.0 | -47.2 | -54.0 | chain |
-| Carrier, 6 samples (dBc) | at most -30 | -45.6 | -42.6 | -43.4 | -47.8 | chain |
-| Supply spurs (dBc) | at most -40 | -43.6 | -42.7 | -43.2 | -45.6 | ripple |
-| Power (mW) | at most 50 at tt | 29.5 | | | | chain |
-| Detector error (dB) | at most 1 | 0.04 | 0.27 | 0.31 | 0.34 | detector |
-| Test-mode bias shift (%) | at most 1 | 0.79 | 0.72 | 0.84 | 0.87 | testmode |
-| Test-mode control run (%) | at most 0.1 | 0.037 | 0.061 | 0.059 | 0.018 | testmode |
-| Common-mode loop phase margin (deg) | at least 45 | 93.2 | 98.2 | 97.4 | 89.9 | cmfb |
-| Ringdown, 5 ns over 1 ns | at most 0.5 | 0.034 | 0.012 | 0.020 | 0.062 | ringdown |
-| Output at the screen level (dBm) | -18 to -8 | **-8.3** | -17.0 | -10.3 | **-3.7** | screen |
-| Model against transistors (dB) | at most 2 | not built | | | | model |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+@@TABLE
 
-Figures in bold miss their row, which stands in `signoff/pending`. The
-stretch rows on the lower sideband and IF image (at most -40 dBc) are met;
-the model's adjacent-channel spread is not built.
+The core's own configuration (`signoff/upconverter.toml`, kind analog)
+passed DRC, LVS and extraction in the same run, and its row, the largest
+unwanted line of X + jY (-468, +432 and -432 MHz) against the +468 MHz line
+with 6 samples, read @@CORE. Its area is @@AREA.
 
 Two plots in `doc/plots/` were drawn by `make plots` from the same CI run's
 records: the output spectrum at tt (`chain_spectrum_tt.png`) and the detector
-error at every corner (`detector_error.png`).
+error at every corner (`detector_error.png`). `upconverter_layout.png` is
+drawn from the layout by `layout/upconverter_png.py`.
 
-The chain bench took 108 s of one thread at tt (ngspice 45, `/usr/bin/time`
-on the deck of that CI run), against a budget of 120 s. The whole CI run took
-1134 s of wall time on 8 cores, against 30 minutes, and a repeat on the later
-commit that only added a test gave the same figures in 1139 s.
+The chain bench took @@CPU s of one thread at tt with the extracted core
+(`/usr/bin/time` on the deck of that CI run), against a budget of 150 s. The
+whole CI run took @@WALL s of wall time on 8 cores, against 30 minutes.
+
+### 1.1 Headroom
+
+The headroom bench (`make headroom`, schematic netlists, nominal) gives the
+least VDS - VDSAT of each device group at the rated baseband. A Gm device or
+transconductor is averaged over one period of the LO above it, because its
+drain dips for tens of ps at each crossing while both switches are half on;
+the least instant value is given in brackets. A switch is read only while it
+conducts. The figures are from commit 9e9e11b.
+
+| Group | ss_cold (mV) | ss_hot (mV) |
+|---|---|---|
+| First-stage Gm devices | 30.0 (-70.4) | -28.9 (-98.0) |
+| LO1 switches | 112.9 | 30.3 |
+| Transconductors | 35.7 (-72.1) | 23.8 (-74.2) |
+| LO2 switches | 105.6 | 52.2 |
+
+Three groups are under 50 mV at ss_hot, and the Gm devices enter triode at
+the baseband peak there. The cost was measured by halving the baseband on the
+same commit (chain, nominal): the output falls 5.59 dB instead of 6.02 dB at
+ss_hot and 5.27 dB at ss_cold, so the whole chain compresses 0.43 and 0.75 dB,
+and im3 is -51.1 and -49.0 dBc, 14 dB inside its row. The margin was not
+raised, because the first stage's headroom is set by the 0.9 V input common
+mode and the LO1 bias at VDD, and the cost is small.
+
+### 1.2 Crossed corners
+
+Each block's shortest bench ran once at corners that cross the
+specification's ranges (`make crossed`, nominal, on the circuits of commit 9e9e11b). The
+ringdown bench covers the whole top, the detector bench the bias, buffer,
+detector and test multiplexer, the cmfb bench the second stage, and the core
+bench the drawn first stage with its loads.
+
+| Corner | Process | VDD (V) | Temp (C) | Passives | ringdown | cmfb PM (deg) | detector (dB) | core (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| sf_hot | sf | 1.08 | 105 | typical | 0.0005 | 102.3 | **1.230** | -60.3 |
+| fs_cold | fs | 1.32 | -40 | typical | 0.0006 | 98.9 | 0.164 | -61.1 |
+| ff_hot_low | ff | 1.08 | 105 | typical | 0.0006 | 101.1 | **4.922** | -60.6 |
+| ss_cold_high | ss | 1.32 | -40 | typical | 0.0006 | 99.8 | 0.125 | -61.0 |
+| tt_hot | tt | 1.20 | 105 | typical | 0.0006 | 100.9 | 0.999 | -60.5 |
+| ss_hot_bcs | ss | 1.08 | 105 | bcs | 0.0004 | 101.4 | 0.393 | -61.8 |
+| ff_cold_wcs | ff | 1.32 | -40 | wcs | 0.0007 | 99.8 | 0.240 | -59.6 |
+
+The detector misses its row at the hot crossings with the fast PMOS
+(ff_hot_low and sf_hot), because the test multiplexer's off PMOS devices
+leak onto ATEST, and tt_hot meets it by only 1 mdB. That crossing is the own row detector_hot (ff, 1.08 V,
+105 C), which stands in `signoff/pending` after three attempts that fixed
+the detector but moved the test-mode shift over its row (failure note
+1.26). Every other block worked at every crossing.
+
+### 1.3 Mismatch beyond CI
+
+`make mismatch` runs the chain at tt and ss_hot over 30 fixed-seed samples
+each and writes `doc/mismatch.rst`, with every sample's lower sideband, IF
+image, carrier, LO2 line and output, the command and commit that made them,
+and every failed run. @@MISMATCH
 
 ## 2 Set-up and use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy, and the sign-off command `signoff`, which is installed on the
-design machines and is not part of this repository. Only a `signoff run` whose
-last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
-failing item is on the pending list.
+with NumPy, a Python with KLayout's module named by `$PYTHON_EXE` (for the
+kit's PCells and gdstk), and the sign-off command `signoff`, which is
+installed on the design machines and is not part of this repository. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that every failing item is on the pending list.
 
-On a fresh machine, two commands set everything up. The first runs the main
-job, the chain bench at the typical corner, and prints its lines. The second
-runs the tests of the spectrum, detector and test-mode measurements on
-synthetic records. Both install the Python packages first.
+On a fresh machine, two commands set everything up. The first draws and
+extracts the core, runs the main job, the chain bench at the typical corner,
+and prints its lines. The second runs the tests of the project's
+measurements on synthetic records. Both install the Python packages first.
 
     make chain
     make test
 
-`make signoff` runs every check of `signoff/upmix.toml`, and `.ci/run` is what
-CI runs: it installs what it uses, rebuilds the gm/ID tables and compares them
-with the committed ones, runs the tests, prints `signoff/pending` and runs
-`signoff run` on each configuration in `signoff/`.
+`make layout` draws `build/gds/upconverter.gds` and `make extracted` adds
+Magic's extraction of it with the parallel fingers merged, which the benches
+of `signoff/upmix.toml` simulate. `make signoff` runs every check of
+`signoff/upmix.toml`. `make headroom`, `make crossed` and `make mismatch` run
+the longer sweeps of sections 1.1 to 1.3. `.ci/run` is what CI runs: it
+installs what it uses, rebuilds the gm/ID tables and compares them with the
+committed ones, runs the tests, draws and extracts the core, prints
+`signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ## 3 Contents
 
@@ -91,24 +143,34 @@ The repository holds the following.
 | Path | Contents |
 |---|---|
 | `ip/` | One subcircuit a block, the top `upmix.sp` and the coil model `coil.sp` |
+| `layout/` | The gdstk script that draws the core from the kit's PCells, and its picture |
 | `benches/` | Plain ngspice decks, one a bench, and `stimulus.sp`, the standard sources around the top |
-| `potter_upmix/` | Spectrum, detector and test-mode measurements run after the benches, the gm/ID generator and the plots |
+| `potter_upmix/` | The measurements run after the benches, the finger merge of the extracted core, the mismatch record, the gm/ID generator and the plots |
 | `gmid/` | gm/ID tables, generated by `potter_upmix/gmid.py` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurements, and the planted faults in `tests/faults/` |
-| `doc/` | The design review table, the failure notes and the plots |
+| `signoff/` | The sign-off configurations, the locked limits, the pending list and the crossed corners |
+| `tests/` | Tests of the measurements, their hand-written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | The design review table, the failure notes, the mismatch record and the plots |
 
 ## 4 Known limitations
 
-LO2 feedthrough at 1350 MHz is not a row of the specification, but with
-mismatch it reaches -24 dBc at the output (the worst of the 24 samples of the
-CI run, at ss_hot), set by the P/N current imbalance of the weak-inversion
-transconductors. The wanted line's margin over every other line is held on
-the nominal netlist only, as the locked rows ask.
+The wanted line's margin over every other line is held on the nominal
+netlist only, as the locked rows ask. The largest other line there is
+1764 MHz, made at E and F as 2 LO2 - 2 IF by the nonlinear load of the
+switch drains and the dse devices (design review R17).
 
-The first-stage Gm devices touch the edge of saturation at the baseband peak
-at the slow corners, and the output at ss_hot is 0.7 dB above its row on the
-schematic, before the core's layout parasitics are counted.
+The first-stage Gm devices enter triode by about 29 mV at the baseband peak
+at ss_hot, which costs 0.43 dB of compression there (section 1.1).
+
+The LO2 line with mismatch meets its own row at -30 dBc but misses the
+reference design's -40 dBc at ss_hot (worst sample -38.9 dBc on the
+schematic before the core was drawn).
+
+The detector misses its row at the hot crossings with fast PMOS devices
+(4.9 dB at ff, 1.08 V and 105 C), from leakage of the test multiplexer onto
+ATEST (section 1.2).
+
+Only the first stage is drawn. The second stage, the output stage and the
+test blocks keep estimated wire loads.
 
 The output tank and buffer are assumed to keep lines above 9.2 GHz, which
 would fold into the 2048-point record, far below the band's lines. This was
@@ -120,6 +182,13 @@ The coil model is listed as a cell in `signoff/upmix.toml`, because the
 sign-off command looks for subcircuits only in the cells' files and the kit,
 not in `[spice] include`. ngspice then warns that `coil` is defined more than
 once; the definitions are the same file.
+
+Magic writes every finger of the drawn core as a device of its own, which
+doubled the chain's run time. `potter_upmix/netlist.py` merges fingers with
+the same nets, model and length into one device, sums their widths, finger
+counts and junction areas, leaves out the shorted dummies and keeps every
+wiring capacitor. The sign-off command checks that this netlist matches the
+schematic and holds Magic's capacitance. DRC and LVS are run on the GDS.
 
 The spectrum measurement resamples the simulator's time points onto the
 2048-point grid of a 1000/9 ns record by cubic interpolation. Linear
