@@ -418,7 +418,7 @@ for phase in "IQ":
 # ------------------------------------------------------------------------------
 
 Y_BIAS_VSS, Y_BIAS_TAIL, Y_COPY_SOURCE = ABOVE + 5.6, ABOVE + 6.8, ABOVE + 8.0
-Y_COPY_GATE, Y_IT, Y_IB = ABOVE + 26.1, ABOVE + 27.3, ABOVE + 28.5
+Y_IT, Y_COPY_GATE, Y_IB = ABOVE + 23.7, ABOVE + 26.1, ABOVE + 28.5
 Y_BIAS_TAP, Y_BIAS_ROW = ABOVE + 9.6, ABOVE + 12.6
 BIAS_X = 96.0
 
@@ -427,8 +427,12 @@ via(SPINE_VSS, Y_BIAS_VSS, 3, 4)
 wire(4, BIAS_X - 2, Y_BIAS_TAIL, SPINE_BIAS, Y_BIAS_TAIL)
 via(SPINE_BIAS, Y_BIAS_TAIL, 3, 4)
 wire(4, BIAS_X - 2, Y_COPY_SOURCE, BIAS_X + 40, Y_COPY_SOURCE)
-for y in (Y_COPY_GATE, Y_IT, Y_IB):
+# IT_MIX swings from VDD to ATEST at every TSEL edge. Run beside IB_MIX and
+# copy_gate it kicked the tails and the copy 0.2 % in the test mode, so it is
+# kept short and a free track away from both.
+for y in (Y_COPY_GATE, Y_IB):
     wire(4, BIAS_X - 2, y, BIAS_X + 60, y)
+wire(4, BIAS_X - 2, Y_IT, BIAS_X + 2 * COLUMN + OFFSET[4] + 1.0, Y_IT)
 label("IT_MIX", 4, BIAS_X - 2, Y_IT)
 label("IB_MIX", 4, BIAS_X - 2, Y_IB)
 label("VSS", 4, BIAS_X + 50, Y_BIAS_VSS)
