@@ -287,3 +287,15 @@ segments, so it comes from the transmission gates' edges reaching the
 first-stage copy, whose cascode gate sits behind a 400 ns filter inside the
 drawn core. The test multiplexer keeps its first sizes. A fix needs that
 copy to be stiffer against its drain step, which changes the drawn core.
+
+1.27 IT_MIX track kicked the first-stage bias in the test mode
+--------------------------------------------------------------
+
+The first CI run on the drawn core read a test-mode shift of 1.09 % at
+ff_cold, over its row, against 0.87 % with the schematic core. The shift
+was in the first-stage copy while IT_MIX was selected, and the IF coil
+currents moved 0.24 % with it. In the layout IT_MIX ran 62 um on Metal4
+between copy_gate (5.1 fF to it) and IB_MIX (4.0 fF), so its step from VDD
+to ATEST at every TSEL edge reached the tail bias and the copy's cascode
+gate. IT_MIX now runs only as far as the copy's drain, one free track below
+copy_gate, which leaves 1.8 fF to copy_gate and none to IB_MIX.
