@@ -67,12 +67,14 @@ crossed: extracted
 
 mismatch: extracted
 	@mkdir -p build
-	@echo '$$ $(MISMATCH_SIM)' > build/mismatch.log
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')" > build/mismatch.log
+	@echo '$$ $(MISMATCH_SIM)' >> build/mismatch.log
 	-$(MISMATCH_SIM) >> build/mismatch.log 2>&1; echo $$? > build/mismatch.status
 	$(PYTHON) -m potter_upmix.mismatch build/mismatch build/mismatch.log $$(cat build/mismatch.status) doc/mismatch.rst
 
-plots:
+plots: layout
 	$(PYTHON) -m potter_upmix.plots doc/plots
+	klayout -zz -r layout/upconverter_png.py -rd gds=build/gds/upconverter.gds -rd png=doc/plots/upconverter_layout.png
 
 clean:
 	rm -rf build

@@ -187,8 +187,6 @@ below with the fix and the run that covers each.
        1.08 V and 105 C, and 1.23 dB at sf, 1.08 V and 105 C, from PMOS
        leakage onto ATEST.
      - Serious
-     - Open. Three attempts cut the leakage to under 25 nA and the error to
-       0.2 dB but raised the test-mode shift over its row (failure note
-       1.26). The fix needs a first-stage copy that is stiffer against its
-       drain step, inside the drawn core.
-     - detector_hot row (ff, 1.08 V, 105 C), pending; make crossed
+     - Transmission-gate PMOS devices at 6 um by 0.3 um and a 0.5 um
+       steering device on DET, which cut the leakage to 24 nA.
+     - detector_hot row (ff, 1.08 V, 105 C); make crossed

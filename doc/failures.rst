@@ -205,7 +205,8 @@ devices became 168, 18 of them dummies, and the chain took 214 to 290 s of
 one thread against 150 s. The benches now simulate Magic's extraction with the
 parallel fingers merged into one device each (``make extracted``), which
 keeps every wiring capacitor, sums the junction areas and leaves out the
-shorted dummies. A run on that netlist took 179 s under the same load.
+shorted dummies. A run on that netlist took 179 s under the same load, and
+the chain of the final design takes 164 s at tt, still 14 s over the budget.
 
 1.24 Output spread of 12.3 dB over the corners
 ----------------------------------------------
@@ -266,27 +267,20 @@ which costs 0.5 dB of supply spur at ss_hot (-43.5 dBc).
 At ff, 1.08 V and 105 C, outside the locked corners, the detector read
 4.9 dB off after its one-point calibration, and 1.23 dB at sf, 1.08 V and
 105 C. The minimum-length PMOS devices of the test multiplexer, off at
-VSG = 0, leak 0.28 uA onto ATEST from the deselected copies and from DET's
+VSG = 0, leaked 0.28 uA onto ATEST from the deselected copies and from DET's
 steering device, against 0.1 to 0.4 uA of detector current at -18 dBm. The
-crossing is kept as the own row detector_hot, which stays pending after
-three attempts, each run with the detector bench at the hot crossings and
-the testmode bench at the locked corners:
+transmission-gate PMOS devices are now 6 um by 0.3 um, smaller in gate area
+than before, and DET's steering device is 0.5 um long, which leaves 24 nA of
+leakage and 0.33 dB of error at that crossing. The crossing is kept as the
+own row detector_hot.
 
-1. Every facing PMOS at 10 um by 0.5 um: 17 nA of leakage and 0.16 dB of
-   error at ff_hot_low, but the test-mode shift of the first-stage copy rose
-   from 0.87 to 1.08 % at ff_cold, over its row.
-2. Transmission-gate PMOS devices at 6 um by 0.3 um, smaller in gate area
-   than before, and DET's steering device at 0.5 um: 24 nA and 0.19 dB, but
-   1.05 % at ss_cold.
-3. As attempt 2 with the transmission-gate NMOS widened from 10 to 40 um,
-   which holds IT_MIX 33 mV closer to ATEST at ss_cold: 0.22 dB, 0.96 % at
-   ss_cold and 1.09 % at ff_cold.
-
-The extra shift appears while IT_MIX is selected and decays over the next
-segments, so it comes from the transmission gates' edges reaching the
-first-stage copy, whose cascode gate sits behind a 400 ns filter inside the
-drawn core. The test multiplexer keeps its first sizes. A fix needs that
-copy to be stiffer against its drain step, which changes the drawn core.
+Three sizings were first judged to raise the test-mode shift (1.08 % at
+ff_cold with every facing PMOS at 0.5 um, 1.05 % at ss_cold at 6 um by
+0.3 um, and 0.96 % and 1.09 % with the NMOS widened as well). Those runs
+already carried the drawn core, and the CI run with the first test
+multiplexer gave the same 1.09 %, so the shift came from the layout (note
+1.27) and not from these sizes. With the layout mended both multiplexers
+read 0.85 % at ff_cold.
 
 1.27 IT_MIX track kicked the first-stage bias in the test mode
 --------------------------------------------------------------

@@ -6,7 +6,8 @@
     python3 -m potter_upmix.mismatch RUN_FOLDER SIM_OUTPUT STATUS RECORD
 
 RUN_FOLDER is the --out folder of a ``signoff sim`` run of the chain bench
-with samples, SIM_OUTPUT what that command printed, STATUS its exit code.
+with samples, SIM_OUTPUT what that command printed after a ``commit`` line and
+a ``$`` line with the command, STATUS its exit code.
 Each sample's run folder holds run.log (the deck's own lines) and post.log
 (the spectrum's lines), both of ``name = number`` lines. A sample whose
 figures cannot be read is listed as a failed run; it is never dropped.
@@ -14,7 +15,6 @@ figures cannot be read is listed as a failed run; it is never dropped.
 
 import os
 import re
-import subprocess
 import sys
 
 from potter_upmix.records import RecordError
@@ -72,15 +72,7 @@ def collect(bench_folder):
 #  Record
 # ------------------------------------------------------------------------------
 
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-
-
-def record(rows, verdicts, status, command):
+def record(rows, verdicts, status, command, commit):
     title = "potter-upmix mismatch record of the chain"
     lines = ["=" * len(title), title, "=" * len(title), "",
              "1. Run", "======", "",
@@ -89,7 +81,7 @@ def record(rows, verdicts, status, command):
              "from each sample's run logs. The figures are from the netlist that the",
              "chain bench simulates (the drawn core extracted, every other block on its",
              "schematic).", "",
-             f"The run was ``{command}`` on commit {commit()}, and the command exited",
+             f"The run was ``{command}`` on {commit}, and the command exited",
              f"with status {status}.", "",
              "2. Verdicts", "===========", "",
              "The sign-off command printed these lines for the rows over the same",
@@ -129,8 +121,10 @@ def main(argv):
     verdicts = [line for line in printed if line.startswith("row ")]
     commands = [line[2:] for line in printed if line.startswith("$ ")]
     command = commands[0] if commands else "signoff sim (command line not recorded)"
+    commits = [line[len("commit "):] for line in printed if line.startswith("commit ")]
+    commit = f"commit {commits[0]}" if commits else "a commit that was not recorded"
     with open(target, "w") as handle:
-        handle.write(record(rows, verdicts, status, command))
+        handle.write(record(rows, verdicts, status, command, commit))
     failed = sum(row[2] is None for row in rows)
     print(f"mismatch: {len(rows)} samples, {failed} failed runs, record in {target}")
     return 1 if failed else 0

@@ -26,7 +26,7 @@ def make_sample(root, name, figures=FIGURES, post=True):
     return folder
 
 
-def run(root, output_lines=("$ signoff sim cfg chain", "row lsb, met: -51.5 dBc")):
+def run(root, output_lines=("commit 1234abc", "$ signoff sim cfg chain", "row lsb, met: -51.5 dBc")):
     output = root / "sim.log"
     output.write_text("\n".join(output_lines) + "\n")
     target = root / "record.rst"
@@ -57,7 +57,7 @@ def test_record_holds_figures_and_verdicts(tmp_path):
     text = target.read_text()
     assert "   tt, 1, -3.25, -51.50, -60.00, -44.00, -38.75" in text
     assert "row lsb, met: -51.5 dBc" in text
-    assert "``signoff sim cfg chain``" in text
+    assert "``signoff sim cfg chain`` on commit 1234abc" in text
 
 
 # ------------------------------------------------------------------------------

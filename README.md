@@ -29,30 +29,62 @@ in common-centroid rows between dummies.
 
 ## 1 Results
 
-The table gives the figures of the CI run of commit @@COMMIT (`.ci/run` on a
-fresh clone with an empty HOME, @@DATE). The first stage (`upconverter`) is
+The table gives the figures of the CI run of commit e73dd6c (`.ci/run` on a
+fresh clone with an empty HOME, 2026-12-20). The first stage (`upconverter`) is
 drawn, and every bench simulates its extraction with the parallel fingers
 merged (`make extracted`); every other block is simulated on its schematic
 with estimated wire loads. Rows with mismatch give the worst of six
-fixed-seed samples. The run ended in @@VERDICT.
+fixed-seed samples. The run ended in `SIGNOFF PASS` for the core's configuration and
+`SIGNOFF OPEN` for `signoff/upmix.toml`, whose only failing row is the
+model's agreement, which is not built and stands in `signoff/pending`. The
+planted faults (LO2 Q pair crossed, two wires of the core crossed) were
+caught. The detector_hot row is held at ff_cold's process and passives at
+1.08 V and 105 C, so its figure stands under ff_cold.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-@@TABLE
+| Wanted line over every other, 0.5 to 3 GHz, tt alone (dB) | at least 20 | 36.1 |  |  |  | extracted core | chain |
+| Wanted line over every other, 0.5 to 3 GHz (dB) | at least 20 | 36.1 | 42.5 | 37.6 | 33.2 | extracted core | chain |
+| Output at 1818 MHz (dBm) | at least -8 | 1.6 | -2.6 | 1.2 | 3.0 | extracted core | chain |
+| Lower sideband, 6 samples (dBc) | at most -30 | -52.3 | -51.3 | -56.6 | -50.7 | extracted core | chain |
+| IF image, 6 samples (dBc) | at most -30 | -67.6 | -65.7 | -68.2 | -68.6 | extracted core | chain |
+| Third-order product (dBc) | at most -35 | -50.0 | -51.1 | -49.0 | -48.1 | extracted core | chain |
+| Carrier, 6 samples (dBc) | at most -30 | -40.8 | -39.8 | -39.5 | -40.5 | extracted core | chain |
+| LO2 line, 6 samples (dBc), own row | at most -30 | -40.5 | -38.5 | -39.5 | -40.4 | extracted core | chain |
+| Supply spurs (dBc) | at most -40 | -43.5 | -43.6 | -43.5 | -43.7 | extracted core | ripple |
+| Power (mW) | at most 50 at tt | 31.4 |  |  |  | extracted core | chain |
+| Detector error (dB) | at most 1 | 0.051 | 0.307 | 0.363 | 0.332 | schematic | detector |
+| Detector error at ff, 1.08 V, 105 C (dB), own row | at most 1 |  |  |  | 0.332 | schematic | detector |
+| Test-mode bias shift (%) | at most 1 | 0.784 | 0.78 | 0.842 | 0.851 | extracted core | testmode |
+| Test-mode control run (%), own row | at most 0.1 | 0.037 | 0.07 | 0.0618 | 0.0159 | extracted core | testmode |
+| Common-mode loop phase margin (deg) | at least 45 | 99.6 | 106.7 | 104.4 | 95.2 | schematic | cmfb |
+| Ringdown, 5 ns over 1 ns | at most 0.5 | 0.000565 | 0.00108 | 0.00069 | 0.000464 | extracted core | ringdown |
+| Output at the screen level, 0.112 Vpp (dBm), own row | -18 to -8 | -10.6 | -15.0 | -10.9 | -9.2 | extracted core | screen |
+| Model against transistors (dB) | at most 2 | not built | | | | model | model |
+
+The stretch rows on the lower sideband and IF image (at most -40 dBc) are
+met, at worst -50.7 and -65.7 dBc; the model's adjacent-channel spread is
+not built.
 
 The core's own configuration (`signoff/upconverter.toml`, kind analog)
 passed DRC, LVS and extraction in the same run, and its row, the largest
 unwanted line of X + jY (-468, +432 and -432 MHz) against the +468 MHz line
-with 6 samples, read @@CORE. Its area is @@AREA.
+with 6 samples, read at most -52.7 dBc against -30 dBc. Its area is 62,101 um2 in 248.9 by
+249.5 um.
 
 Two plots in `doc/plots/` were drawn by `make plots` from the same CI run's
 records: the output spectrum at tt (`chain_spectrum_tt.png`) and the detector
-error at every corner (`detector_error.png`). `upconverter_layout.png` is
-drawn from the layout by `layout/upconverter_png.py`.
+error at every corner (`detector_error.png`). `make plots` also draws
+`upconverter_layout.png` from the GDS of the same commit, through
+`layout/upconverter_png.py`.
 
-The chain bench took @@CPU s of one thread at tt with the extracted core
-(`/usr/bin/time` on the deck of that CI run), against a budget of 150 s. The
-whole CI run took @@WALL s of wall time on 8 cores, against 30 minutes.
+The chain bench took 164 s of one thread at tt with the extracted core
+(`/usr/bin/time` on the deck of that CI run, OMP_NUM_THREADS=1), against a
+budget of 150 s, which it misses by 14 s. The whole CI run took 2280 s of
+wall time on 8 cores, but its first 14 minutes shared the machine with the
+30-seed mismatch run. The run before it, on commit 3454e20 with the same
+benches and no other load, took 1606 s against 30 minutes (that run failed
+the test-mode row, failure note 1.27).
 
 ### 1.1 Headroom
 
@@ -81,34 +113,44 @@ mode and the LO1 bias at VDD, and the cost is small.
 ### 1.2 Crossed corners
 
 Each block's shortest bench ran once at corners that cross the
-specification's ranges (`make crossed`, nominal, on the circuits of commit 9e9e11b). The
+specification's ranges (`make crossed`, nominal). The
 ringdown bench covers the whole top, the detector bench the bias, buffer,
 detector and test multiplexer, the cmfb bench the second stage, and the core
-bench the drawn first stage with its loads.
+bench the drawn first stage with its loads. The limits are those of the
+rows: ringdown at most 0.5, phase margin at least 45 degrees, detector error
+at most 1 dB and the core's unwanted IF lines at most -30 dBc.
 
 | Corner | Process | VDD (V) | Temp (C) | Passives | ringdown | cmfb PM (deg) | detector (dB) | core (dBc) |
 |---|---|---|---|---|---|---|---|---|
-| sf_hot | sf | 1.08 | 105 | typical | 0.0005 | 102.3 | **1.230** | -60.3 |
+| sf_hot | sf | 1.08 | 105 | typical | 0.0005 | 102.3 | 0.133 | -60.3 |
 | fs_cold | fs | 1.32 | -40 | typical | 0.0006 | 98.9 | 0.164 | -61.1 |
-| ff_hot_low | ff | 1.08 | 105 | typical | 0.0006 | 101.1 | **4.922** | -60.6 |
-| ss_cold_high | ss | 1.32 | -40 | typical | 0.0006 | 99.8 | 0.125 | -61.0 |
-| tt_hot | tt | 1.20 | 105 | typical | 0.0006 | 100.9 | 0.999 | -60.5 |
-| ss_hot_bcs | ss | 1.08 | 105 | bcs | 0.0004 | 101.4 | 0.393 | -61.8 |
-| ff_cold_wcs | ff | 1.32 | -40 | wcs | 0.0007 | 99.8 | 0.240 | -59.6 |
+| ff_hot_low | ff | 1.08 | 105 | typical | 0.0006 | 101.1 | 0.188 | -60.6 |
+| ss_cold_high | ss | 1.32 | -40 | typical | 0.0006 | 99.8 | 0.119 | -61.0 |
+| tt_hot | tt | 1.20 | 105 | typical | 0.0006 | 100.9 | 0.492 | -60.5 |
+| ss_hot_bcs | ss | 1.08 | 105 | bcs | 0.0004 | 101.4 | 0.449 | -61.8 |
+| ff_cold_wcs | ff | 1.32 | -40 | wcs | 0.0007 | 99.8 | 0.238 | -59.6 |
 
-The detector misses its row at the hot crossings with the fast PMOS
-(ff_hot_low and sf_hot), because the test multiplexer's off PMOS devices
-leak onto ATEST, and tt_hot meets it by only 1 mdB. That crossing is the own row detector_hot (ff, 1.08 V,
-105 C), which stands in `signoff/pending` after three attempts that fixed
-the detector but moved the test-mode shift over its row (failure note
-1.26). Every other block worked at every crossing.
+The detector first missed its row at the hot crossings with the fast PMOS
+(4.922 dB at ff_hot_low and 1.230 dB at sf_hot, and tt_hot read 0.999 dB),
+because the test multiplexer's off PMOS devices leaked onto ATEST. Those
+devices were lengthened (failure note 1.26), and the detector column gives
+the detector bench rerun on the final test multiplexer. The crossing is kept
+as the own row detector_hot (ff, 1.08 V, 105 C). The ringdown, cmfb and core
+columns are from the circuits of commit 9e9e11b, before the test multiplexer
+and the IT_MIX track of the core were changed. Every block worked at every
+crossing.
 
 ### 1.3 Mismatch beyond CI
 
 `make mismatch` runs the chain at tt and ss_hot over 30 fixed-seed samples
 each and writes `doc/mismatch.rst`, with every sample's lower sideband, IF
 image, carrier, LO2 line and output, the command and commit that made them,
-and every failed run. @@MISMATCH
+and every failed run. The run of commit d266673 gave, over its 60
+samples, a lower sideband of at most -51.1 dBc, an IF image of at most
+-63.6 dBc, a carrier of at most -39.8 dBc, an LO2 line of at most -37.6 dBc
+(all at ss_hot) and an output of at least -3.1 dBm at ss_hot, and no run
+failed. The test multiplexer was resized while that run went on, which the
+record states; the chain holds every TSEL low.
 
 ## 2 Set-up and use
 
@@ -162,12 +204,8 @@ The first-stage Gm devices enter triode by about 29 mV at the baseband peak
 at ss_hot, which costs 0.43 dB of compression there (section 1.1).
 
 The LO2 line with mismatch meets its own row at -30 dBc but misses the
-reference design's -40 dBc at ss_hot (worst sample -38.9 dBc on the
-schematic before the core was drawn).
-
-The detector misses its row at the hot crossings with fast PMOS devices
-(4.9 dB at ff, 1.08 V and 105 C), from leakage of the test multiplexer onto
-ATEST (section 1.2).
+reference design's -40 dBc at ss_hot (-37.6 dBc, the worst of the 30
+samples of section 1.3).
 
 Only the first stage is drawn. The second stage, the output stage and the
 test blocks keep estimated wire loads.
