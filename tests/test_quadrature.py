@@ -10,26 +10,17 @@ import sys
 import numpy as np
 import pytest
 
+from synthetic import simulator_times, write_record
 from potter_upmix import quadrature, spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-SETTLE_S = 40e-9
 TWO_PI = 2 * math.pi
 
 
 # ------------------------------------------------------------------------------
 #  Synthetic records
 # ------------------------------------------------------------------------------
-
-def simulator_times(step=10e-12, seed=2):
-    """Uneven time points near a 10 ps maximum step, as the transient gives."""
-    generator = np.random.default_rng(seed)
-    stop = SETTLE_S + spectrum.RECORD_S
-    steps = step * (0.4 + 0.6 * generator.random(int(stop / step * 2)))
-    times = np.concatenate(([0.0], np.cumsum(steps)))
-    return times[: np.searchsorted(times, stop) + 1]
-
 
 def first_stage(times, gain=1.0, phase_deg=0.0, sign=1.0, amplitude=0.13):
     """X and Y of the four cells, with the Y path scaled and delayed."""
@@ -40,13 +31,6 @@ def first_stage(times, gain=1.0, phase_deg=0.0, sign=1.0, amplitude=0.13):
     lo_y = lo + math.radians(phase_deg)
     y = sign * gain * (in_phase * np.sin(lo_y) + quadrature_bb * np.cos(lo_y))
     return amplitude * x, amplitude * y
-
-
-def write_record(path, times, values):
-    with open(path, "w") as handle:
-        for time, value in zip(times, values):
-            handle.write(f" {time:.15e}  {value:.15e}\n")
-    return str(path)
 
 
 def figure(times, x, y):
@@ -66,18 +50,18 @@ def image_dbc(gain, phase_deg):
 
 @pytest.mark.parametrize("gain, phase_deg", [(1.05, 0.0), (1.0, 3.0), (0.97, -2.0), (1.2, 10.0)])
 def test_sideband_of_known_imbalance(gain, phase_deg):
-    times = simulator_times()
+    times = simulator_times(seed=2)
     x, y = first_stage(times, gain, phase_deg)
     assert figure(times, x, y) == pytest.approx(image_dbc(gain, phase_deg), abs=0.1)
 
 
 def test_balanced_stage_is_clean():
-    times = simulator_times()
+    times = simulator_times(seed=2)
     assert figure(times, *first_stage(times)) < -80
 
 
 def test_lower_if_line_is_read():
-    times = simulator_times()
+    times = simulator_times(seed=2)
     x, y = first_stage(times)
     lower = TWO_PI * 432e6 * times
     x = x + 0.0013 * np.cos(lower)
@@ -86,12 +70,12 @@ def test_lower_if_line_is_read():
 
 
 def test_swapped_sign_of_y_is_caught():
-    times = simulator_times()
+    times = simulator_times(seed=2)
     assert figure(times, *first_stage(times, sign=-1.0)) > 60
 
 
 def test_factor_two_amplitude_is_caught():
-    times = simulator_times()
+    times = simulator_times(seed=2)
     assert figure(times, *first_stage(times, gain=2.0)) == pytest.approx(image_dbc(2.0, 0.0), abs=0.05)
     assert image_dbc(2.0, 0.0) == pytest.approx(-9.54, abs=0.01)
 
@@ -108,7 +92,7 @@ def run_command(*arguments):
 
 
 def test_command_prints_the_figure(tmp_path):
-    times = simulator_times()
+    times = simulator_times(seed=2)
     x, y = first_stage(times, 1.05)
     result = run_command(write_record(tmp_path / "x.txt", times, x), write_record(tmp_path / "y.txt", times, y))
     assert result.returncode == 0, result.stderr
@@ -117,7 +101,7 @@ def test_command_prints_the_figure(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    times = simulator_times()
+    times = simulator_times(seed=2)
     x, _ = first_stage(times)
     result = run_command(write_record(tmp_path / "x.txt", times, x), str(tmp_path / "absent.txt"))
     assert result.returncode != 0
@@ -126,7 +110,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    times = simulator_times()
+    times = simulator_times(seed=2)
     x, _ = first_stage(times)
     result = run_command(write_record(tmp_path / "x.txt", times, x), os.path.join(CASES, "garbled_y.txt"))
     assert result.returncode != 0
@@ -135,7 +119,7 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_records_of_different_length_fail(tmp_path):
-    times = simulator_times()
+    times = simulator_times(seed=2)
     x, y = first_stage(times)
     result = run_command(write_record(tmp_path / "x.txt", times, x),
                          write_record(tmp_path / "y.txt", times[:-50], y[:-50]))

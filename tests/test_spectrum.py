@@ -10,6 +10,7 @@ import sys
 import numpy as np
 import pytest
 
+from synthetic import simulator_times, write_record
 from potter_upmix import spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -20,22 +21,6 @@ TWO_PI = 2 * math.pi
 # ------------------------------------------------------------------------------
 #  Synthetic records
 # ------------------------------------------------------------------------------
-
-def simulator_times(step=10e-12, seed=1):
-    """Uneven time points near a 10 ps maximum step, as the transient gives."""
-    generator = np.random.default_rng(seed)
-    stop = SETTLE_S + spectrum.RECORD_S
-    steps = step * (0.4 + 0.6 * generator.random(int(stop / step * 2)))
-    times = np.concatenate(([0.0], np.cumsum(steps)))
-    return times[: np.searchsorted(times, stop) + 1]
-
-
-def write_record(path, times, values):
-    with open(path, "w") as handle:
-        for time, value in zip(times, values):
-            handle.write(f" {time:.15e}  {value:.15e}\n")
-    return str(path)
-
 
 def lines_of(times, values):
     return spectrum.amplitudes(spectrum.resample(times, values))
