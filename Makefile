@@ -72,9 +72,16 @@ mismatch: extracted
 	-$(MISMATCH_SIM) >> build/mismatch.log 2>&1; echo $$? > build/mismatch.status
 	$(PYTHON) -m potter_upmix.mismatch build/mismatch build/mismatch.log $$(cat build/mismatch.status) doc/mismatch.rst
 
-plots: layout
-	$(PYTHON) -m potter_upmix.plots doc/plots
+# RUN is the spec folder of one signoff run and LABEL names that run in every
+# title, e.g. make plots RUN=build/signoff/upmix/spec LABEL="CI run of commit e73dd6c".
+# MISMATCH may name doc/mismatch.rst instead of the folder of make mismatch.
+MISMATCH ?= build/mismatch
+
+plots:
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "make plots: give RUN=<signoff spec folder> and LABEL=<the run that made it>" >&2; exit 1; }
+	$(MAKE) --no-print-directory layout
 	klayout -zz -r layout/upconverter_png.py -rd gds=build/gds/upconverter.gds -rd png=doc/plots/upconverter_layout.png
+	$(PYTHON) -m potter_upmix.plots "$(RUN)" "$(LABEL)" doc/plots --mismatch "$(MISMATCH)"
 
 clean:
 	rm -rf build

@@ -29,6 +29,9 @@ in common-centroid rows between dummies.
 
 ## 1 Results
 
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
+frequency plan, test mode, results, curves and power by block in one place.
+
 The table gives the figures of the CI run of commit e73dd6c (`.ci/run` on a
 fresh clone with an empty HOME, 2026-12-20). The first stage (`upconverter`) is
 drawn, and every bench simulates its extraction with the parallel fingers
@@ -72,11 +75,9 @@ unwanted line of X + jY (-468, +432 and -432 MHz) against the +468 MHz line
 with 6 samples, read at most -52.7 dBc against -30 dBc. Its area is 62,101 um2 in 248.9 by
 249.5 um.
 
-Two plots in `doc/plots/` were drawn by `make plots` from the same CI run's
-records: the output spectrum at tt (`chain_spectrum_tt.png`) and the detector
-error at every corner (`detector_error.png`). `make plots` also draws
-`upconverter_layout.png` from the GDS of the same commit, through
-`layout/upconverter_png.py`.
+The plots in `doc/plots/` are drawn by `make plots RUN=FOLDER LABEL=TEXT`
+from one run folder, and section 4 of the datasheet names the run that drew
+each.
 
 The chain bench took 164 s of one thread at tt with the extracted core
 (`/usr/bin/time` on the deck of that CI run, OMP_NUM_THREADS=1), against a
