@@ -18,7 +18,7 @@ negative order takes the conjugate). A path takes the part of z that turns
 with r = +1 or -1 at f through the LO2 harmonic m (+1, -1 or -3 for a
 quadrature square wave) and phi is the phase of LO2 I at t0. A is the
 quadrature pair of quads into E - F, T the output stages, and D what reaches
-RF_OUT at 4 LO1 and 4 LO1 +- BB with no LO2 product.
+RF_OUT at 4 LO1 with no LO2 product.
 
 The paths onto one output line coincide when LO2 is exactly 3 LO1, so two
 block runs with the standard baseband move LO2 by 45 MHz up and then down;
@@ -82,8 +82,10 @@ OUTPUT_LINES = {
 
 HARMONIC_PATHS = ("lsb_seventh", "lsb_fifth")
 
-# Lines at the output that no LO2 product reaches in the block runs
-DIRECT_MHZ = {"wanted": 4 * LO1_MHZ + BB_MHZ, "lsb": 4 * LO1_MHZ - BB_MHZ, "carrier": 4 * LO1_MHZ}
+# 4 LO1 reaches RF_OUT with no LO2 product. The block runs read it where it
+# falls; 4 LO1 +- BB is left out, because there 2 LO2 - 2 IF products of the
+# offset LO2 fall on it instead.
+DIRECT_MHZ = {"carrier": 4 * LO1_MHZ}
 
 CELLS = {"XI": ("x", "I"), "YI": ("y", "I"), "XQ": ("x", "Q"), "YQ": ("y", "Q")}
 
@@ -198,17 +200,29 @@ def leak_lines(runs):
 
 
 def pair_gains(run):
-    """A(path) and T(path) read in one run with the standard baseband."""
+    """A(path) and T(path) read in one run with the standard baseband.
+
+    Mismatch raises LO1 +- 2 BB on X and Y, which the wanted path carries to
+    LO2 + LO1 +- 2 BB; where that falls on a path's line it is taken off
+    with the run's own wanted gain.
+    """
     gains, transfer = {}, {}
     nodes = measured_nodes(run)
+    phase = run.lo2_phase()
+    wanted_mhz = output_mhz("wanted", run.lo2_mhz)
+    wanted_gain = run.at("ef", wanted_mhz) / path_drive(nodes, "wanted", phase, run.lo2_mhz)
     for path in PATHS:
         megahertz = output_mhz(path, run.lo2_mhz)
-        drive = path_drive(nodes, path, run.lo2_phase(), run.lo2_mhz)
+        drive = path_drive(nodes, path, phase, run.lo2_mhz)
         output = run.at("ef", megahertz)
+        for double in (LO1_MHZ + 2 * BB_MHZ, LO1_MHZ - 2 * BB_MHZ):
+            if path != "wanted" and double + run.lo2_mhz == megahertz:
+                x, y = run.at("x", double), run.at("y", double)
+                output = output - wanted_gain * turning(x, y, 1) * cmath.exp(1j * phase)
         if abs(drive) == 0 or abs(output) == 0:
             raise ModelError(f"no signal on path {path}")
         gains[path] = output / drive
-        transfer[path] = run.at("rf", megahertz) / output
+        transfer[path] = run.at("rf", megahertz) / run.at("ef", megahertz)
     return gains, transfer
 
 
@@ -312,13 +326,9 @@ class Model:
         return lines
 
     def direct_line(self, name, drives, with_leak):
-        """Direct lines scale with the wanted IF that the drives make."""
-        if name == "carrier":
-            return self.direct[name] if with_leak else 0j
-        if name not in ("wanted", "lsb"):
-            return 0j
-        standard = if_wanted(first_stage(self.cells, self.drives, self.leaks))
-        return self.direct[name] * if_wanted(first_stage(self.cells, drives, self.leaks)) / standard
+        if name == "carrier" and with_leak:
+            return self.direct[name]
+        return 0j
 
     def im3(self):
         """1746 MHz line; the 396 MHz IF takes the gains of the 432 MHz path."""
