@@ -66,8 +66,12 @@ severity, the fix that the design carries and the run or test that covers it.
      - Odd LO1 harmonics land on 1782 MHz with no mismatch, near -46 to
        -50 dBc, which a fundamental-only model cannot reproduce.
      - Serious
-     - The model is to carry the odd-harmonic paths.
-     - not yet built (the model); the chain prints the nominal lsb at tt
+     - The model carries the 7 LO1 - BB - LO2 and 3 LO2 - (5 LO1 + BB)
+       paths. They coincide on 1782 MHz with the fundamental path, so the
+       model reads them in block runs with LO2 moved 45 MHz up and down,
+       and prints them apart as lsb_harmonic_dbc.
+     - model bench (lsb_harmonic_dbc, nominal at tt, and model_agreement
+       with 3 samples); the chain prints the nominal lsb at tt
    * - R8
      - A record cut at 111.1 ns puts 1818 MHz at bin 201.98 and leaks -40 dBc
        into the carrier bin.
@@ -80,10 +84,11 @@ severity, the fix that the design carries and the run or test that covers it.
      - The model fault could not reach the simulated netlist once the core is
        extracted.
      - Serious
-     - The fault is to shorten the resistor in both the schematic and the
-       layout script, with a build step that redraws the core.
-     - not yet built (the model and that fault); the core is drawn and
-       every bench simulates its extraction
+     - The fault shortens the QQ cell's degeneration resistor in both the
+       schematic and the layout script, and its build step redraws and
+       extracts the core.
+     - the fault's own entry in signoff/upmix.toml, which the model's own
+       row model_lsb must catch
    * - R10
      - The CI time table left out the extracted core, the model run and the
        planted faults.

@@ -293,3 +293,54 @@ between copy_gate (5.1 fF to it) and IB_MIX (4.0 fF), so its step from VDD
 to ATEST at every TSEL edge reached the tail bias and the copy's cascode
 gate. IT_MIX now runs only as far as the copy's drain, one free track below
 copy_gate, which leaves 1.8 fF to copy_gate and none to IB_MIX.
+
+1.28 Model sideband read with one quad held
+-------------------------------------------
+
+With LO2 exactly 3 LO1 the fundamental path and the 7 LO1 - BB - LO2 and
+3 LO2 - (5 LO1 + BB) paths all land on 1782 MHz, so the block runs move LO2
+off its plan to set them apart. The first model read each quad in a run that
+drove one baseband and held the other quad's LO2 at its mean, with LO2
+27 MHz up. At tt on the nominal netlist it gave -53.1 dBc against the
+chain's -56.4 dBc (``signoff sim signoff/upmix.toml model --corner tt``).
+A held quad has all four switches half on, which ties E to F through the
+switches and took 1 dB off the wanted line, and the harmonic paths were read
+27 and 81 MHz away from 1782 MHz on the tank's slope. The paths were then
+read with LO2 27 MHz up and 27 MHz down and the geometric mean taken. That
+gave 0.59, 0.69 and 2.27 dB of error over seeds 1 to 3, so seed 3 still
+missed the 2 dB of model_agreement.
+
+1.29 Model's second stage read under a double-sideband IF
+---------------------------------------------------------
+
+The next model ran both quads and drove one baseband at a time, with LO2
+27 MHz up and down. It missed by 1.4 to 5.3 dB over seeds 1 to 3. With one
+baseband the IF on X and Y is double-sideband, and its envelope falls to
+zero twice a baseband period. The transconductors run in weak inversion, so
+their gain for the small 2268 and 3132 MHz lines depends on the large IF
+that they carry at the same time, and the harmonic paths read 0.75 to 1 dB
+high against a run with both basebands at the same LO2. The second stage is
+now read only in runs with the standard baseband, and the cells are set
+apart by a run with the Q baseband flipped, which also makes 432 MHz the
+main IF and so reads the sideband's own path at the plan's LO2.
+
+1.30 LO2 + LO1 +- 2 BB on the model's harmonic lines
+----------------------------------------------------
+
+With LO2 27 MHz off its plan, the harmonic paths came out 18 MHz from the
+offset wanted line (1863 against 1845 MHz up, 1809 against 1791 MHz down).
+Mismatch raises LO2 + LO1 +- 2 BB there, and seed 1 read both paths about
+2 dB high, an error of 3.9 dB on its sideband. An offset of 45 MHz leaves
+only products of the fourth and sixth order in the baseband on those lines.
+
+1.31 Model's direct lines were LO2 products
+-------------------------------------------
+
+The model first added what the offset runs showed at 1782 and 1818 MHz as
+lines that reach RF_OUT without LO2 (4 LO1 -+ BB). They were 2 LO2 - 2 IF
+products of the offset LO2 instead, -36 dBc at 1818 MHz with LO2 27 MHz up
+and -65 dBc at 1782 MHz with LO2 45 MHz down, and they moved the predicted
+sideband by up to 2 dB. Only 4 LO1 at 1800 MHz, which reads the same in
+every offset run, is now kept. Reading the same block runs of seeds 1 to 3
+again with this change gave 1.03, 0.11 and 0.23 dB, and 0.13 dB on the
+nominal netlist.

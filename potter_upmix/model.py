@@ -339,8 +339,21 @@ class Model:
     def lo2_line(self):
         return self.lo2_leak * cmath.exp(1j * self.phase)
 
+    def cell_imbalance(self):
+        """Spread of the four cells' gain and phase at 468 MHz, each turned to XI's place."""
+        turned = np.array([self.cells["XI"]["upper"], 1j * self.cells["YI"]["upper"],
+                           -1j * self.cells["XQ"]["upper"], self.cells["YQ"]["upper"]])
+        magnitude = np.abs(turned)
+        phase = np.degrees(np.angle(turned / turned[0]))
+        return 100 * (magnitude.max() - magnitude.min()) / magnitude.mean(), phase.max() - phase.min()
+
     def quad_imbalance(self):
-        """Gain ratio and phase error of quad Q against quad I, from the image path."""
+        """Gain ratio and phase error of quad Q against quad I, from the image path.
+
+        The 882 MHz line also holds the first stage's backward-turning part at
+        468 MHz, which a single cell's error raises, so this bounds the quads'
+        imbalance from above.
+        """
         rejection = self.gains["image"] / self.gains["wanted"]
         ratio = (1 - rejection) / (1 + rejection)
         return abs(ratio), math.degrees(cmath.phase(ratio))
@@ -353,6 +366,7 @@ class Model:
         spur = abs(self.am_per_v + 1j * self.pm_per_v) * self.ripple / 2
         spur_low = abs(self.am_per_v.conjugate() + 1j * self.pm_per_v.conjugate()) * self.ripple / 2
         gain_ratio, phase_error = self.quad_imbalance()
+        cell_gain, cell_phase = self.cell_imbalance()
         return {
             "pout_dbm": spectrum.power_dbm(wanted),
             "lsb_dbc": spectrum.db(abs(lines["lsb"]) / wanted),
@@ -367,6 +381,8 @@ class Model:
             "pm_deg_per_v": math.degrees(abs(self.pm_per_v)),
             "k3_per_v2": abs(self.k3),
             "compression_db": -spectrum.db(self.compression),
+            "cell_gain_spread_pct": cell_gain,
+            "cell_phase_spread_deg": cell_phase,
             "quad_gain_error_pct": 100 * (gain_ratio - 1),
             "quad_phase_error_deg": phase_error,
         }

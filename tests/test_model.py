@@ -101,6 +101,12 @@ def test_quad_imbalance_gives_the_image():
     assert model_.figures()["quad_gain_error_pct"] == pytest.approx(2.0, abs=0.01)
 
 
+def test_cell_imbalance_is_read_per_cell():
+    figures = build(q_gain=1.02, q_phase_deg=1.0).figures()
+    assert figures["cell_gain_spread_pct"] == pytest.approx(2.0, rel=0.02)
+    assert figures["cell_phase_spread_deg"] == pytest.approx(1.0, abs=0.02)
+
+
 def test_factor_of_two_in_imbalance_is_six_db():
     small = build(q_gain=1.01).figures()["lsb_dbc"]
     large = build(q_gain=1.02).figures()["lsb_dbc"]
