@@ -595,5 +595,6 @@ not checked.
 The model's noise floor is an estimate from ``.noise``, because ngspice has
 no periodic noise analysis and its devices are silent in a transient run.
 
-The model measures its odd LO1 harmonic paths with LO2 shifted by 27 MHz,
-not at the frequency plan of section 2.1.
+The model reads its paths with LO2 45 MHz above and below the plan of
+section 2.1 and takes the geometric mean of the two readings, which is exact
+only where the gain's logarithm is straight over that span.
