@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/upmix.toml
 
-.PHONY: all setup gmid gmid-check test chain signoff plots layout extracted headroom crossed mismatch clean
+.PHONY: all setup gmid gmid-check test chain model signoff plots layout extracted headroom crossed mismatch clean
 
 all: gmid-check test
 
@@ -48,6 +48,9 @@ test: setup
 
 chain: setup extracted
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+
+model: setup extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 3 -j 3 --out build/model
 
 signoff: extracted
 	$(SIGNOFF) run $(CONFIG)

@@ -208,7 +208,8 @@ measurements on synthetic records. Both install the Python packages first.
 `make layout` draws `build/gds/upconverter.gds` and `make extracted` adds
 Magic's extraction of it with the parallel fingers merged, which the benches
 of `signoff/upmix.toml` simulate. `make signoff` runs every check of
-`signoff/upmix.toml`. `make headroom`, `make crossed` and `make mismatch` run
+`signoff/upmix.toml`. `make model` runs the model bench at tt with its three mismatch samples.
+`make headroom`, `make crossed` and `make mismatch` run
 the longer sweeps of sections 1.1 to 1.3. `.ci/run` is what CI runs: it
 installs what it uses, rebuilds the gm/ID tables and compares them with the
 committed ones, runs the tests, draws and extracts the core, prints
