@@ -44,8 +44,8 @@ else
 end
 print all > noise_sources.txt
 
-* band around the carrier
-noise v(RF_OUT) Vbbip lin 1001 1e9 3e9
+* band around the carrier, 20 MHz steps
+noise v(RF_OUT) Vbbip lin 101 1e9 3e9
 setplot previous
 let noise_peak = vecmax(onoise_spectrum)
 let noise_peak_nv_rthz = noise_peak * 1e9

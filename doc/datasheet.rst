@@ -220,7 +220,7 @@ table gives the lines that the results use.
 Because LO2 is exactly three times LO1, both harmonic paths land on the
 lower sideband even in a perfectly matched part. Series rppd resistors at the
 LO1 switch gates form a pole near 450 MHz with the gates, which softens the
-switching and keeps the fifth and seventh LO1 harmonics out of X and Y.
+switching and lowers the fifth and seventh LO1 harmonics on X and Y.
 
 2.2 Test mode
 -------------

@@ -29,7 +29,10 @@ from potter_upmix.records import RecordError, read_numbers
 # mismatch raises (an offset of three bins put LO1 + 2 BB on both paths).
 LO2_OFFSET_MHZ = 45
 RIPPLE_V = 0.005
-WORKERS = 4
+
+# signoff counts this bench as one core, so it runs only two of its
+# simulations at a time.
+WORKERS = 2
 
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such variable",
                    re.IGNORECASE | re.MULTILINE)
