@@ -272,9 +272,9 @@ measured at RF_OUT.
 ==========
 
 The table gives every row at the four corners. The transistor figures are
-from the CI run of commit e73dd6c (``.ci/run`` on a fresh clone with an
+from the CI run of commit c444b1a (``.ci/run`` on a fresh clone with an
 empty HOME, 2026-12-20). Rows with mismatch give the worst of six
-fixed-seed samples. The detector_hot row is held at ff_cold's process and
+fixed-seed samples, and the model's rows the worst of its three. The detector_hot row is held at ff_cold's process and
 passives at 1.08 V and 105 C, so its figure stands under ff_cold. Stretch
 rows are printed and gate nothing.
 
@@ -297,7 +297,7 @@ rows are printed and gate nothing.
      -
      -
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - Wanted line over every other line, 0.5 to 3 GHz (dB)
      - at least 20
      - 36.1
@@ -305,7 +305,7 @@ rows are printed and gate nothing.
      - 37.6
      - 33.2
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - Output at 1818 MHz (dBm)
      - at least -8
      - 1.6
@@ -313,7 +313,7 @@ rows are printed and gate nothing.
      - 1.2
      - 3.0
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - Lower sideband, 6 samples (dBc)
      - at most -30
      - -52.3
@@ -321,7 +321,7 @@ rows are printed and gate nothing.
      - -56.6
      - -50.7
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - Lower sideband, 6 samples, stretch (dBc)
      - at most -40
      - -52.3
@@ -329,7 +329,7 @@ rows are printed and gate nothing.
      - -56.6
      - -50.7
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - IF image, 6 samples (dBc)
      - at most -30
      - -67.6
@@ -337,7 +337,7 @@ rows are printed and gate nothing.
      - -68.2
      - -68.6
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - IF image, 6 samples, stretch (dBc)
      - at most -40
      - -67.6
@@ -345,7 +345,7 @@ rows are printed and gate nothing.
      - -68.2
      - -68.6
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - Third-order product (dBc)
      - at most -35
      - -50.0
@@ -353,7 +353,7 @@ rows are printed and gate nothing.
      - -49.0
      - -48.1
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - Carrier, 6 samples (dBc)
      - at most -30
      - -40.8
@@ -361,7 +361,7 @@ rows are printed and gate nothing.
      - -39.5
      - -40.5
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - LO2 line, 6 samples (dBc), own row
      - at most -30
      - -40.5
@@ -369,7 +369,7 @@ rows are printed and gate nothing.
      - -39.5
      - -40.4
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - Supply spurs (dBc)
      - at most -40
      - -43.5
@@ -377,7 +377,7 @@ rows are printed and gate nothing.
      - -43.5
      - -43.7
      - extracted core
-     - CI run of commit e73dd6c, ripple bench
+     - CI run of commit c444b1a, ripple bench
    * - Power (mW)
      - at most 50 at tt
      - 31.4
@@ -385,7 +385,7 @@ rows are printed and gate nothing.
      -
      -
      - extracted core
-     - CI run of commit e73dd6c, chain bench
+     - CI run of commit c444b1a, chain bench
    * - Detector error (dB)
      - at most 1
      - 0.051
@@ -393,7 +393,7 @@ rows are printed and gate nothing.
      - 0.363
      - 0.332
      - schematic
-     - CI run of commit e73dd6c, detector bench
+     - CI run of commit c444b1a, detector bench
    * - Detector error at ff, 1.08 V, 105 C (dB), own row
      - at most 1
      -
@@ -401,7 +401,7 @@ rows are printed and gate nothing.
      -
      - 0.332
      - schematic
-     - CI run of commit e73dd6c, detector bench
+     - CI run of commit c444b1a, detector bench
    * - Test-mode bias shift (%)
      - at most 1
      - 0.784
@@ -409,7 +409,7 @@ rows are printed and gate nothing.
      - 0.842
      - 0.851
      - extracted core
-     - CI run of commit e73dd6c, testmode bench
+     - CI run of commit c444b1a, testmode bench
    * - Test-mode control run with TSEL low (%), own row
      - at most 0.1
      - 0.037
@@ -417,7 +417,7 @@ rows are printed and gate nothing.
      - 0.0618
      - 0.0159
      - extracted core
-     - CI run of commit e73dd6c, testmode bench
+     - CI run of commit c444b1a, testmode bench
    * - Common-mode loop phase margin (deg)
      - at least 45
      - 99.6
@@ -425,7 +425,7 @@ rows are printed and gate nothing.
      - 104.4
      - 95.2
      - schematic
-     - CI run of commit e73dd6c, cmfb bench
+     - CI run of commit c444b1a, cmfb bench
    * - Ringdown, envelope 5 ns over 1 ns after a kick
      - at most 0.5
      - 0.000565
@@ -433,7 +433,7 @@ rows are printed and gate nothing.
      - 0.00069
      - 0.000464
      - extracted core
-     - CI run of commit e73dd6c, ringdown bench
+     - CI run of commit c444b1a, ringdown bench
    * - Output at the screen level, 0.112 Vpp (dBm), own row
      - -18 to -8
      - -10.6
@@ -441,84 +441,168 @@ rows are printed and gate nothing.
      - -10.9
      - -9.2
      - extracted core
-     - CI run of commit e73dd6c, screen bench
+     - CI run of commit c444b1a, screen bench
    * - Model against transistors, lower sideband, 3 samples (dB)
      - at most 2
-     - MODEL-FIGURE
+     - 1.03
      -
      -
      -
-     - model
-     - MODEL-FIGURE
+     - model and extracted core
+     - CI run of commit c444b1a, model bench
    * - Model's own lower sideband, nominal (dBc)
      - at most -40
-     - MODEL-FIGURE
+     - -56.6
      -
      -
      -
      - model
-     - MODEL-FIGURE
+     - CI run of commit c444b1a, model bench
    * - Adjacent-channel spread of the third-order term, GMSK, stretch (dBc)
      - printed
-     - MODEL-FIGURE
+     - -46.9
      -
      -
      -
      - model
-     - MODEL-FIGURE
+     - CI run of commit c444b1a, model bench
 
-Every transistor row is met. The model's agreement is the one open row,
-because the model was not built in that run, so the run ended in
-``SIGNOFF OPEN`` for the IP and in ``SIGNOFF PASS`` for the core's own
-configuration. There the drawn core passed DRC, LVS and extraction, and the
-largest unwanted line of X + jY (-468, +432 and -432 MHz) against the
-+468 MHz line was at most -52.7 dBc with 6 samples, against a limit of
--30 dBc.
+Every row is met, and the run ended in ``SIGNOFF PASS`` for the IP and for
+the core's own configuration. There the drawn core passed DRC, LVS and
+extraction, and the largest unwanted line of X + jY (-468, +432 and
+-432 MHz) against the +468 MHz line was at most -52.7 dBc with 6 samples,
+against a limit of -30 dBc.
+
+3.1 Model
+---------
+
+The behavioural model is composed from four block runs of the same top,
+corner and seed as the chain: the standard baseband with LO2 45 MHz above
+and below the plan, the Q baseband flipped, and half the baseband with the
+supply ripple. The table gives its figures at tt from the same CI run, on
+the nominal netlist and for the three mismatch samples, beside the
+transistors' lower sideband from the chain deck run with the same seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Nominal
+     - Seed 1
+     - Seed 2
+     - Seed 3
+   * - Lower sideband, model (dBc)
+     - -56.6
+     - -59.3
+     - -52.4
+     - -57.1
+   * - Lower sideband, transistors (dBc)
+     - -56.4
+     - -60.3
+     - -52.3
+     - -57.3
+   * - Fundamental path alone, model (dBc)
+     - -91.5
+     - -60.0
+     - -58.8
+     - -71.7
+   * - Odd LO1 harmonic paths alone, model (dBc)
+     - -56.7
+     - -56.3
+     - -57.0
+     - -56.9
+   * - Output at 1818 MHz, model (dBm)
+     - 1.5
+     - 1.8
+     - 1.8
+     - 1.2
+   * - Third-order product, model (dBc)
+     - -49.1
+     - -49.6
+     - -49.0
+     - -49.0
+   * - Supply spur, model (dBc)
+     - -42.6
+     - -43.1
+     - -43.8
+     - -42.4
+   * - Spread of the four cells' gain (%)
+     - 0.03
+     - 0.29
+     - 0.38
+     - 0.15
+   * - Spread of the four cells' phase (deg)
+     - 0.12
+     - 0.12
+     - 0.15
+     - 0.25
+   * - First stage's third-order coefficient k3 (1/V2)
+     - 0.32
+     - 0.30
+     - 0.32
+     - 0.32
+   * - Third-order term's adjacent-channel power, GMSK (dBc)
+     - -46.7
+     - -47.4
+     - -47.0
+     - -46.9
+   * - Output noise floor, estimate from .noise (dBc/Hz)
+     - -149.1
+     - -149.1
+     - -149.2
+     - -149.0
+
+The odd LO1 harmonic paths set the nominal lower sideband, as design review
+R7 foresaw, and mismatch adds the fundamental path to them. The noise floor
+is the output noise at the operating point with every switch half on,
+referred to the model's output at 1818 MHz. It leaves out the noise that
+the mixers fold, so the real floor is higher. The quads' imbalance is read
+from the image path only as an upper bound (at most 0.055 % of gain), since
+the first stage's own backward-turning 468 MHz part falls on the same line.
+The planted fault that shortens the QQ cell's degeneration resistor by 20 %
+moved the model's lower sideband to -33.2 dBc, and the model's own row
+failed as it must.
 
 4. Curves
 =========
 
-The curves are drawn by ``make plots`` from one run folder, and each plot's
-title names the run that made it and the netlist it simulated. The run of
-commit 25941ee simulates the circuits, layout and rows of commit e73dd6c,
-and its chain and detector figures equal those of section 3 to the digits
-shown there.
+The curves are drawn by ``make plots`` from the run folder of the CI run of
+commit c444b1a, the run of section 3, and each plot's title names that run
+and the netlist it simulated. The mismatch plot is drawn from the values of
+the potter-upmix mismatch record, which names its own run.
 
 .. figure:: plots/chain_spectrum_tt.png
 
-   Output spectrum at tt without mismatch, extracted core, from the chain
-   bench of ``signoff sim signoff/upmix.toml chain detector --corner
-   tt,ss_hot,ss_cold,ff_cold --samples 6 -j 2`` on commit 25941ee.
+   Output spectrum at tt without mismatch, extracted core, chain bench.
 
 .. figure:: plots/chain_corners.png
 
    Output and lower sideband at the four corners, nominal and with each of
-   the 6 mismatch samples, extracted core, from the chain bench of the same
-   run of commit 25941ee.
+   the 6 mismatch samples, extracted core, chain bench.
 
 .. figure:: plots/mismatch_lsb.png
 
    Lower sideband of every sample of the 30-seed mismatch run of commit
-   d266673 at tt and ss_hot (``make mismatch``), extracted core, drawn from
-   the values of the potter-upmix mismatch record. The test multiplexer was
-   resized while that run went on, which the chain does not see because it
-   holds every TSEL low.
+   d266673 at tt and ss_hot (``make mismatch``), extracted core. The test
+   multiplexer was resized while that run went on, which the chain does not
+   see because it holds every TSEL low.
 
 .. figure:: plots/detector_error.png
 
    Detector current at ATEST against the power at RF_OUT, and the error
    after the one-point calibration at -13 dBm, at the four corners,
-   schematic, from the detector bench of the same run of commit 25941ee.
+   schematic, detector bench.
 
 .. figure:: plots/gmsk_spectrum.png
 
-   Output spectrum of the model with a GMSK baseband at tt, wanted and
-   third-order terms, with the adjacent channels at +/-200 kHz shaded,
-   model, from MODEL-FIGURE.
+   Output spectrum of the model with a GMSK baseband at tt on the nominal
+   netlist, wanted and third-order terms, with the adjacent channels at
+   +/-200 kHz shaded, model bench.
 
 .. figure:: plots/upconverter_layout.png
 
-   Layout of the drawn core, drawn from the GDS of commit 25941ee.
+   Layout of the drawn core, drawn from the GDS of the same commit.
 
 5. Power, area and limitations
 ==============================
@@ -527,9 +611,8 @@ shown there.
 ------------------
 
 The table gives the supply current of each block at tt without mismatch,
-with the extracted core, from the chain bench of
-``signoff sim signoff/upmix.toml chain detector --corner
-tt,ss_hot,ss_cold,ff_cold --samples 6 -j 2`` on commit 25941ee. The
+with the extracted core, from the chain bench of the CI run of commit
+c444b1a. The
 negative resistance draws its current through the second stage's
 transconductors, so it is part of the second stage and is not added again.
 Bias and the rest is the supply current less the first stage, the second
@@ -567,7 +650,7 @@ of its four transconductors, and the total as the supply current.
 --------
 
 The drawn core occupies 248.9 by 249.5 um (62,101 um2), from the layout of
-commit e73dd6c. The coils, the tank capacitors and the other blocks are
+commit c444b1a. The coils, the tank capacitors and the other blocks are
 not drawn, so the area of the whole IP is not known yet.
 
 5.3 Known limitations

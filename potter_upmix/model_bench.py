@@ -22,7 +22,7 @@ import numpy as np
 
 from potter_upmix import gmsk, spectrum
 from potter_upmix.model import LO2_MHZ, BlockRun, Model, ModelError
-from potter_upmix.records import RecordError, read_numbers
+from potter_upmix.records import RecordError
 
 # Offsetting LO2 by five bins moves the three paths onto the lower sideband
 # clear of each other, of the carrier and of the LO1 +- 2 BB lines that

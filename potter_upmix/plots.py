@@ -141,9 +141,12 @@ def read_gmsk(path):
     """The model's GMSK spectrum as offset, wanted term and third-order term.
 
     Each row holds the offset in Hz and the two terms' power in dB, both
-    relative to the wanted term's peak bin.
+    relative to the wanted term's peak bin. The model bench heads the file
+    with one comment line that names the columns.
     """
-    rows = read_numbers(path)
+    with open(path) as handle:
+        header = handle.readline().startswith("#")
+    rows = read_numbers(path, skip=1 if header else 0)
     for number, values in rows:
         if len(values) != 3:
             raise RecordError(f"{path}:{number}: {len(values)} columns, not offset, wanted and third order")

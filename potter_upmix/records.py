@@ -10,13 +10,18 @@ class RecordError(Exception):
     """A bench's output cannot be read, or does not hold what a figure needs."""
 
 
-def read_numbers(path, tag=None):
-    """Rows of finite numbers, one list a line; with a tag, only lines that start with it."""
+def read_numbers(path, tag=None, skip=0):
+    """Rows of finite numbers, one list a line, after the first skip lines.
+
+    With a tag, only lines that start with it are read.
+    """
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such file")
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
+            if number <= skip:
+                continue
             if tag is not None:
                 if not line.startswith(tag):
                     continue

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from potter_upmix import model, model_bench, spectrum
+from potter_upmix import model_bench, spectrum
 from potter_upmix.model import BlockRun, Model, ModelError
 
 START_S = 151.2e-9 - spectrum.RECORD_S

@@ -118,6 +118,15 @@ def test_gmsk_spectrum_columns():
     assert third[row] == pytest.approx(-50.0)
 
 
+def test_gmsk_spectrum_with_the_model_bench_header(tmp_path):
+    path = tmp_path / "gmsk_spectrum.txt"
+    with open(os.path.join(CASES, "gmsk_spectrum.txt")) as handle:
+        path.write_text("# offset_hz wanted_db third_db\n" + handle.read())
+    offsets, _, third = plots.read_gmsk(str(path))
+    assert len(offsets) == 41
+    assert third[list(offsets).index(200e3)] == pytest.approx(-50.0)
+
+
 @pytest.mark.parametrize("text", [
     "-1e6 -100 -90\n0 0\n1e6 -100 -90\n",
     "-1e6 -100 -90\n1e6 -100 -90\n0 0 -40\n",

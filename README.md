@@ -32,17 +32,17 @@ in common-centroid rows between dummies.
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
 frequency plan, test mode, results, curves and power by block in one place.
 
-The table gives the figures of the CI run of commit e73dd6c (`.ci/run` on a
+The table gives the figures of the CI run of commit c444b1a (`.ci/run` on a
 fresh clone with an empty HOME, 2026-12-20). The first stage (`upconverter`) is
 drawn, and every bench simulates its extraction with the parallel fingers
 merged (`make extracted`); every other block is simulated on its schematic
 with estimated wire loads. Rows with mismatch give the worst of six
-fixed-seed samples. The run ended in `SIGNOFF PASS` for the core's configuration and
-`SIGNOFF OPEN` for `signoff/upmix.toml`, whose only failing row is the
-model's agreement, which is not built and stands in `signoff/pending`. The
-planted faults (LO2 Q pair crossed, two wires of the core crossed) were
-caught. The detector_hot row is held at ff_cold's process and passives at
-1.08 V and 105 C, so its figure stands under ff_cold.
+fixed-seed samples, and the model's rows the worst of its three. The run
+ended in `SIGNOFF PASS` for both configurations, and `signoff/pending` is
+empty. The planted faults (LO2 Q pair crossed, the QQ cell's degeneration
+resistor 20 % short, two wires of the core crossed) were caught. The
+detector_hot row is held at ff_cold's process and passives at 1.08 V and
+105 C, so its figure stands under ff_cold.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
@@ -63,11 +63,17 @@ caught. The detector_hot row is held at ff_cold's process and passives at
 | Common-mode loop phase margin (deg) | at least 45 | 99.6 | 106.7 | 104.4 | 95.2 | schematic | cmfb |
 | Ringdown, 5 ns over 1 ns | at most 0.5 | 0.000565 | 0.00108 | 0.00069 | 0.000464 | extracted core | ringdown |
 | Output at the screen level, 0.112 Vpp (dBm), own row | -18 to -8 | -10.6 | -15.0 | -10.9 | -9.2 | extracted core | screen |
-| Model against transistors (dB) | at most 2 | not built | | | | model | model |
+| Model against transistors, lower sideband, 3 samples (dB) | at most 2 | 1.03 |  |  |  | model and extracted core | model |
+| Model's own lower sideband, nominal (dBc), own row | at most -40 | -56.6 |  |  |  | model | model |
+| Third-order term's adjacent-channel power, GMSK, 3 samples (dBc) | printed | -46.9 |  |  |  | model | model |
 
 The stretch rows on the lower sideband and IF image (at most -40 dBc) are
-met, at worst -50.7 and -65.7 dBc; the model's adjacent-channel spread is
-not built.
+met, at worst -50.7 and -65.7 dBc. The model's three samples put its lower
+sideband 1.03, 0.11 and 0.23 dB from the transistors' (-60.3, -52.3 and
+-57.3 dBc); on the nominal netlist it reads -56.6 dBc against the chain's
+-56.4 dBc, of which the odd LO1 harmonic paths alone make -56.7 dBc and the
+fundamental path -91.5 dBc. With the planted resistor fault the model's own
+row read -33.2 dBc in the fault's rerun of the same CI run.
 
 The core's own configuration (`signoff/upconverter.toml`, kind analog)
 passed DRC, LVS and extraction in the same run, and its row, the largest
@@ -79,13 +85,13 @@ The plots in `doc/plots/` are drawn by `make plots RUN=FOLDER LABEL=TEXT`
 from one run folder, and section 4 of the datasheet names the run that drew
 each.
 
-The chain bench took 164 s of one thread at tt with the extracted core
-(`/usr/bin/time` on the deck of that CI run, OMP_NUM_THREADS=1), against a
-budget of 150 s, which it misses by 14 s. The whole CI run took 2280 s of
-wall time on 8 cores, but its first 14 minutes shared the machine with the
-30-seed mismatch run. The run before it, on commit 3454e20 with the same
-benches and no other load, took 1606 s against 30 minutes (that run failed
-the test-mode row, failure note 1.27).
+The chain bench took 92 s of one thread at tt with the extracted core,
+alone on the machine (`signoff sim signoff/upmix.toml chain --corner tt
+--samples 0` on commit 25941ee, whose circuits are those of the table),
+against a budget of 150 s. The whole CI run took 2130 s of wall time on
+8 cores, against an aim of 30 minutes. An earlier CI run of the same rows
+(commit 234be41), with both configurations on all 8 cores each and four
+model simulations at a time, took 2209 s.
 
 ### 1.1 Headroom
 
