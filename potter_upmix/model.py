@@ -200,34 +200,22 @@ def leak_lines(runs):
 
 
 def pair_gains(run):
-    """A(path) and T(path) read in one run with the standard baseband.
-
-    Mismatch raises LO1 +- 2 BB on X and Y, which the wanted path carries to
-    LO2 + LO1 +- 2 BB; where that falls on a path's line it is taken off
-    with the run's own wanted gain.
-    """
+    """A(path) and T(path) read in one run with the standard baseband."""
     gains, transfer = {}, {}
     nodes = measured_nodes(run)
-    phase = run.lo2_phase()
-    wanted_mhz = output_mhz("wanted", run.lo2_mhz)
-    wanted_gain = run.at("ef", wanted_mhz) / path_drive(nodes, "wanted", phase, run.lo2_mhz)
     for path in PATHS:
         megahertz = output_mhz(path, run.lo2_mhz)
-        drive = path_drive(nodes, path, phase, run.lo2_mhz)
+        drive = path_drive(nodes, path, run.lo2_phase(), run.lo2_mhz)
         output = run.at("ef", megahertz)
-        for double in (LO1_MHZ + 2 * BB_MHZ, LO1_MHZ - 2 * BB_MHZ):
-            if path != "wanted" and double + run.lo2_mhz == megahertz:
-                x, y = run.at("x", double), run.at("y", double)
-                output = output - wanted_gain * turning(x, y, 1) * cmath.exp(1j * phase)
         if abs(drive) == 0 or abs(output) == 0:
             raise ModelError(f"no signal on path {path}")
         gains[path] = output / drive
-        transfer[path] = run.at("rf", megahertz) / run.at("ef", megahertz)
+        transfer[path] = run.at("rf", megahertz) / output
     return gains, transfer
 
 
 def direct_lines(run):
-    """RF at 4 LO1 and 4 LO1 +- BB, which no LO2 product reaches in an offset run."""
+    """RF at the lines that no LO2 product reaches in an offset run."""
     return {name: run.at("rf", megahertz) for name, megahertz in DIRECT_MHZ.items()}
 
 
