@@ -272,7 +272,7 @@ measured at RF_OUT.
 ==========
 
 The table gives every row at the four corners. The transistor figures are
-from the CI run of commit c444b1a (``.ci/run`` on a fresh clone with an
+from the CI run of commit b854f5b (``.ci/run`` on a fresh clone with an
 empty HOME, 2026-12-20). Rows with mismatch give the worst of six
 fixed-seed samples, and the model's rows the worst of its three. The detector_hot row is held at ff_cold's process and
 passives at 1.08 V and 105 C, so its figure stands under ff_cold. Stretch
@@ -297,7 +297,7 @@ rows are printed and gate nothing.
      -
      -
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - Wanted line over every other line, 0.5 to 3 GHz (dB)
      - at least 20
      - 36.1
@@ -305,7 +305,7 @@ rows are printed and gate nothing.
      - 37.6
      - 33.2
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - Output at 1818 MHz (dBm)
      - at least -8
      - 1.6
@@ -313,7 +313,7 @@ rows are printed and gate nothing.
      - 1.2
      - 3.0
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - Lower sideband, 6 samples (dBc)
      - at most -30
      - -52.3
@@ -321,7 +321,7 @@ rows are printed and gate nothing.
      - -56.6
      - -50.7
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - Lower sideband, 6 samples, stretch (dBc)
      - at most -40
      - -52.3
@@ -329,7 +329,7 @@ rows are printed and gate nothing.
      - -56.6
      - -50.7
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - IF image, 6 samples (dBc)
      - at most -30
      - -67.6
@@ -337,7 +337,7 @@ rows are printed and gate nothing.
      - -68.2
      - -68.6
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - IF image, 6 samples, stretch (dBc)
      - at most -40
      - -67.6
@@ -345,7 +345,7 @@ rows are printed and gate nothing.
      - -68.2
      - -68.6
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - Third-order product (dBc)
      - at most -35
      - -50.0
@@ -353,7 +353,7 @@ rows are printed and gate nothing.
      - -49.0
      - -48.1
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - Carrier, 6 samples (dBc)
      - at most -30
      - -40.8
@@ -361,7 +361,7 @@ rows are printed and gate nothing.
      - -39.5
      - -40.5
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - LO2 line, 6 samples (dBc), own row
      - at most -30
      - -40.5
@@ -369,7 +369,7 @@ rows are printed and gate nothing.
      - -39.5
      - -40.4
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - Supply spurs (dBc)
      - at most -40
      - -43.5
@@ -377,7 +377,7 @@ rows are printed and gate nothing.
      - -43.5
      - -43.7
      - extracted core
-     - CI run of commit c444b1a, ripple bench
+     - CI run of commit b854f5b, ripple bench
    * - Power (mW)
      - at most 50 at tt
      - 31.4
@@ -385,7 +385,7 @@ rows are printed and gate nothing.
      -
      -
      - extracted core
-     - CI run of commit c444b1a, chain bench
+     - CI run of commit b854f5b, chain bench
    * - Detector error (dB)
      - at most 1
      - 0.051
@@ -393,7 +393,7 @@ rows are printed and gate nothing.
      - 0.363
      - 0.332
      - schematic
-     - CI run of commit c444b1a, detector bench
+     - CI run of commit b854f5b, detector bench
    * - Detector error at ff, 1.08 V, 105 C (dB), own row
      - at most 1
      -
@@ -401,7 +401,7 @@ rows are printed and gate nothing.
      -
      - 0.332
      - schematic
-     - CI run of commit c444b1a, detector bench
+     - CI run of commit b854f5b, detector bench
    * - Test-mode bias shift (%)
      - at most 1
      - 0.784
@@ -409,7 +409,7 @@ rows are printed and gate nothing.
      - 0.842
      - 0.851
      - extracted core
-     - CI run of commit c444b1a, testmode bench
+     - CI run of commit b854f5b, testmode bench
    * - Test-mode control run with TSEL low (%), own row
      - at most 0.1
      - 0.037
@@ -417,7 +417,7 @@ rows are printed and gate nothing.
      - 0.0618
      - 0.0159
      - extracted core
-     - CI run of commit c444b1a, testmode bench
+     - CI run of commit b854f5b, testmode bench
    * - Common-mode loop phase margin (deg)
      - at least 45
      - 99.6
@@ -425,7 +425,7 @@ rows are printed and gate nothing.
      - 104.4
      - 95.2
      - schematic
-     - CI run of commit c444b1a, cmfb bench
+     - CI run of commit b854f5b, cmfb bench
    * - Ringdown, envelope 5 ns over 1 ns after a kick
      - at most 0.5
      - 0.000565
@@ -433,7 +433,7 @@ rows are printed and gate nothing.
      - 0.00069
      - 0.000464
      - extracted core
-     - CI run of commit c444b1a, ringdown bench
+     - CI run of commit b854f5b, ringdown bench
    * - Output at the screen level, 0.112 Vpp (dBm), own row
      - -18 to -8
      - -10.6
@@ -441,7 +441,7 @@ rows are printed and gate nothing.
      - -10.9
      - -9.2
      - extracted core
-     - CI run of commit c444b1a, screen bench
+     - CI run of commit b854f5b, screen bench
    * - Model against transistors, lower sideband, 3 samples (dB)
      - at most 2
      - 1.03
@@ -449,7 +449,7 @@ rows are printed and gate nothing.
      -
      -
      - model and extracted core
-     - CI run of commit c444b1a, model bench
+     - CI run of commit b854f5b, model bench
    * - Model's own lower sideband, nominal (dBc)
      - at most -40
      - -56.6
@@ -457,7 +457,7 @@ rows are printed and gate nothing.
      -
      -
      - model
-     - CI run of commit c444b1a, model bench
+     - CI run of commit b854f5b, model bench
    * - Adjacent-channel spread of the third-order term, GMSK, stretch (dBc)
      - printed
      - -46.9
@@ -465,7 +465,7 @@ rows are printed and gate nothing.
      -
      -
      - model
-     - CI run of commit c444b1a, model bench
+     - CI run of commit b854f5b, model bench
 
 Every row is met, and the run ended in ``SIGNOFF PASS`` for the IP and for
 the core's own configuration. There the drawn core passed DRC, LVS and
@@ -568,7 +568,7 @@ failed as it must.
 =========
 
 The curves are drawn by ``make plots`` from the run folder of the CI run of
-commit c444b1a, the run of section 3, and each plot's title names that run
+commit b854f5b, the run of section 3, and each plot's title names that run
 and the netlist it simulated. The mismatch plot is drawn from the values of
 the potter-upmix mismatch record, which names its own run.
 
@@ -612,7 +612,7 @@ the potter-upmix mismatch record, which names its own run.
 
 The table gives the supply current of each block at tt without mismatch,
 with the extracted core, from the chain bench of the CI run of commit
-c444b1a. The
+b854f5b. The
 negative resistance draws its current through the second stage's
 transconductors, so it is part of the second stage and is not added again.
 Bias and the rest is the supply current less the first stage, the second
@@ -650,7 +650,7 @@ of its four transconductors, and the total as the supply current.
 --------
 
 The drawn core occupies 248.9 by 249.5 um (62,101 um2), from the layout of
-commit c444b1a. The coils, the tank capacitors and the other blocks are
+commit b854f5b. The coils, the tank capacitors and the other blocks are
 not drawn, so the area of the whole IP is not known yet.
 
 5.3 Known limitations
