@@ -167,9 +167,8 @@ def run(root, directory, header, netlist, seeded):
     figures["noise_floor_dbc_hz"] = floor - figures["pout_dbm"]
 
     if seeded:
-        times, values = spectrum.read_record(os.path.join(folders["chain"], "rf_out.txt"))
-        lines = spectrum.amplitudes(spectrum.resample(times, values))
-        figures["chain_lsb_dbc"] = spectrum.dbc(lines, spectrum.LINES_MHZ["lsb"])
+        lines = spectrum.record_lines(os.path.join(folders["chain"], "rf_out.txt"))
+        figures["chain_lsb_dbc"] = spectrum.chain_figures(lines)["lsb_dbc"]
         figures["sideband_error_db"] = abs(figures["lsb_dbc"] - figures["chain_lsb_dbc"])
     return figures
 

@@ -51,8 +51,7 @@ def netlist_kind(folder):
 
 
 def record_spectrum(folder):
-    times, values = spectrum.read_record(os.path.join(folder, "rf_out.txt"))
-    return spectrum.amplitudes(spectrum.resample(times, values))
+    return spectrum.record_lines(os.path.join(folder, "rf_out.txt"))
 
 
 def chain_runs(run, corner):

@@ -98,6 +98,12 @@ def amplitudes(samples):
     return spectrum
 
 
+def record_lines(path):
+    """Peak amplitude of every bin of the last whole record in a wrdata file."""
+    times, values = read_record(path)
+    return amplitudes(resample(times, values))
+
+
 def bin_of(megahertz):
     position = megahertz * 1e6 / BIN_HZ
     index = int(round(position))
@@ -158,8 +164,7 @@ def main(argv):
         return 2
     path = in_run_folder(argv[2])
     try:
-        times, values = read_record(path)
-        spectrum = amplitudes(resample(times, values))
+        spectrum = record_lines(path)
     except RecordError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

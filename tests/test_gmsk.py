@@ -77,7 +77,8 @@ def test_channel_edges_are_half_open():
 
 # Murota and Hirade, "GMSK modulation for digital mobile radio telephony"
 # (IEEE Transactions on Communications, 1981), table of occupied bandwidth:
-# the band holding 99 % of the power, in bit rates, for each BbT
+# the band holding 99 % of the power, in bit rates, for each BbT. These
+# figures were typed in as recalled; the paper was not at hand to check them.
 OCCUPIED_99 = {0.2: 0.79, 0.25: 0.86, 0.5: 1.04}
 
 
