@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/upmix.toml
 
-.PHONY: all setup gmid gmid-check test chain model signoff plots layout extracted headroom crossed mismatch clean
+.PHONY: all setup gmid gmid-check test chain model signoff plots layout layout-concurrent extracted headroom crossed mismatch clean
 
 all: gmid-check test
 
@@ -33,6 +33,22 @@ gmid-check: build/gmid/nmos_lv.txt
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE is not set; it must name the Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/upconverter.py build/gds/upconverter.gds
+
+# Eight builds at once, each in its own copy, must all succeed. The kit's
+# PCell library once made such builds collide in the temporary folder.
+CONCURRENT ?= 8
+
+layout-concurrent:
+	@rm -rf build/concurrent
+	@for copy in $$(seq 1 $(CONCURRENT)); do mkdir -p build/concurrent/$$copy && cp -r Makefile layout build/concurrent/$$copy/; done
+	@for copy in $$(seq 1 $(CONCURRENT)); do \
+	    ( $(MAKE) --no-print-directory -C build/concurrent/$$copy layout > build/concurrent/$$copy.log 2>&1; \
+	      echo $$? > build/concurrent/$$copy.status ) & \
+	done; wait
+	@passed=0; for copy in $$(seq 1 $(CONCURRENT)); do \
+	    if [ "$$(cat build/concurrent/$$copy.status)" = 0 ] && [ -s build/concurrent/$$copy/build/gds/upconverter.gds ]; then \
+	        passed=$$((passed + 1)); else echo "layout build $$copy failed:"; tail -n 5 build/concurrent/$$copy.log; fi; \
+	done; echo "layout-concurrent: $$passed of $(CONCURRENT) builds succeeded"; [ $$passed -eq $(CONCURRENT) ]
 
 # Magic writes every finger as a device of its own, which doubles the chain's
 # run time, so the benches simulate the extraction with its fingers merged.

@@ -2,11 +2,21 @@
 #  upconverter.py  --  drawn core of the first-stage upconverter
 # ==============================================================================
 
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 
 import gdstk
+
+# The kit's PCell library writes each preprocessed module to a fixed name in
+# the temporary folder and deletes it after loading, so builds that run at
+# once break each other. Each build gets a folder of its own before the
+# library is imported.
+PRIVATE_TMP = tempfile.mkdtemp(prefix="upconverter-layout-")
+atexit.register(shutil.rmtree, PRIVATE_TMP, True)
+os.environ["TMPDIR"] = tempfile.tempdir = PRIVATE_TMP
 
 BASE = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [BASE, os.path.join(BASE, "pycell4klayout-api/source/python")]
