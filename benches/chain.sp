@@ -5,6 +5,7 @@ chain -- upmix at the standard stimulus into 50 ohm
 
 .param bb_amplitude = 0.125
 .param lo_amplitude = 0.3
+.param band_select  = 0
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 
@@ -20,7 +21,7 @@ Rtsel3  tsel_s TSEL3 1k
 Rtsel4  tsel_s TSEL4 1k
 
 .control
-save v(RF_OUT) v(VDD_BENCH) i(Vsupply) v(xdut.e) v(xdut.f) v(xdut.buf_in)
+save v(RF_OUT) v(RF_OUT_900) v(VDD_BENCH) i(Vsupply) v(xdut.e) v(xdut.f) v(xdut.buf_in)
 
 * block currents
 * The first stage is read in its IF coils, because the drawn core's devices
@@ -33,6 +34,7 @@ set output = ( @n.xdut.xdse.xmn.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm1.nsg13_lv_
 save $first $second $output
 tran 10p 151.2n 39.9n 10p
 wrdata rf_out.txt v(RF_OUT)
+wrdata rf_out_900.txt v(RF_OUT_900)
 
 * operating point over the record
 meas tran supply_a avg i(Vsupply) from=40.0889n to=151.2n

@@ -18,6 +18,7 @@ Rref    IREF 0 1meg
 Cref    IREF 0 1p
 Vatest  ATEST 0 0.6
 Rload   RF_OUT 0 50
+Rload9  RF_OUT_900 0 50
 Vtsel0  tsel0_s 0 {vdd}
 Rtsel0  tsel0_s TSEL0 1k
 Vtsel   tsel_s 0 0
@@ -38,7 +39,7 @@ XCdrive drive_r BUF_IN cap_cmim w=20u l=20u
 * ------------------------------------------------------------------------------
 Xbias     IREF VDD VDD VDD VDD IB_BUF IB_DET VDD VSS bias
 Xbuffer   BUF_IN RF_OUT IB_BUF IT_BUF VDD VSS buffer
-Xdetector RF_OUT DET IB_DET VDD VSS detector
+Xdetector RF_OUT RF_OUT_900 DET IB_DET VDD VSS detector
 Xtest_mux DET IT_MIX IT_VI IT_DSE IT_BUF TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 ATEST VDD VSS test_mux
 
 .control

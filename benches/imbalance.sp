@@ -9,6 +9,7 @@ imbalance -- DC imbalance of each transconductor pair with LO2 running
 
 .param bb_amplitude = 0
 .param lo_amplitude = 0.3
+.param band_select  = 0
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 

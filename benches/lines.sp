@@ -5,6 +5,7 @@ lines -- IF, quad output and RF_OUT spectra at the standard stimulus
 
 .param bb_amplitude = 0.125
 .param lo_amplitude = 0.3
+.param band_select  = 0
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 

@@ -9,6 +9,7 @@ noise -- upmix output noise at its operating point into 50 ohm
 
 .param bb_amplitude = 0
 .param lo_amplitude = 0
+.param band_select  = 0
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 

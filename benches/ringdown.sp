@@ -7,6 +7,7 @@ ringdown -- negative-resistance stage kicked with LO and baseband quiet
 
 .param bb_amplitude = 0
 .param lo_amplitude = 0
+.param band_select  = 0
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 

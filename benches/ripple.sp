@@ -5,6 +5,7 @@ ripple -- upmix with a 10 mVpp 45 MHz square ripple on VDD
 
 .param bb_amplitude = 0.125
 .param lo_amplitude = 0.3
+.param band_select  = 0
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 

@@ -9,6 +9,7 @@ screen -- gain screen at a baseband 13 dB below the rated level
 
 .param bb_amplitude = 0.02798
 .param lo_amplitude = 0.3
+.param band_select  = 0
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 

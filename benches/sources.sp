@@ -3,7 +3,8 @@
 * ==============================================================================
 * Included by stimulus.sp with the standard knobs, and by the model's block
 * runs with their own. It needs bbi_amplitude, bbq_amplitude, lo_amplitude,
-* lo2i_amplitude, lo2q_amplitude (V peak per pin) and lo2_frequency. LO pins
+* lo2i_amplitude, lo2q_amplitude (V peak per pin), lo2_frequency and
+* band_select (0 for the 1818 MHz band, 1 for the 882 MHz band). LO pins
 * are trapezoids through 50 ohm that start at their mean value, so the
 * on-chip coupling capacitors start at their final charge. A pin whose
 * amplitude is 0 is held at that mean.
@@ -17,7 +18,7 @@
 *  Device and supply path
 * ------------------------------------------------------------------------------
 Xdut   BBI_P BBI_N BBQ_P BBQ_N LO1I_P LO1I_N LO1Q_P LO1Q_N LO2I_P LO2I_N LO2Q_P LO2Q_N
-+      IREF RF_OUT TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 ATEST VDD VSS upmix
++      IREF RF_OUT TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 ATEST BAND RF_OUT_900 VDD VSS upmix
 Rvdd   VDD_BENCH VDD 0.1
 Rvss   VSS 0 0.1
 
@@ -79,3 +80,10 @@ Rref   IREF 0 1meg
 Cref   IREF 0 1p
 Vatest ATEST 0 0.6
 Rload  RF_OUT 0 50
+Rload9 RF_OUT_900 0 50
+
+* ------------------------------------------------------------------------------
+*  Band select
+* ------------------------------------------------------------------------------
+Vband  band_s 0 {band_select*vdd}
+Rband  band_s BAND 1k

@@ -7,6 +7,7 @@ stages -- level at each stage of the chain at the standard stimulus
 
 .param bb_amplitude = 0.125
 .param lo_amplitude = 0.3
+.param band_select  = 0
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 

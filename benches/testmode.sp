@@ -10,6 +10,7 @@ testmode -- bias currents while TSEL0 to TSEL4 are stepped within one record
 
 .param bb_amplitude = 0
 .param lo_amplitude = 0.3
+.param band_select  = 0
 .param tsel_on      = 1
 .param record_start = 200.0889n
 .param segment      = {1e-6/9/7}

@@ -2,7 +2,7 @@
 *  cmfb.sp  --  common-mode loop of the dse tank nodes
 * ==============================================================================
 
-.subckt cmfb E F CMC IB_CM VDD VSS
+.subckt cmfb E F CMC IB_CM EN VDD VSS
 
 * ------------------------------------------------------------------------------
 *  Sense
@@ -15,8 +15,9 @@ XRSF   F        sense    VSS           rppd          w=1u    l=38u
 * ------------------------------------------------------------------------------
 * The reference is 0.4 of the way from a diode foot to VDD, and XCR ties it
 * to VDD above 5 MHz. A fixed drop from VDD would put E and F near 0.99 V at
-* ff_cold.
-XR1    VDD      reference VSS          rppd          w=0.5u  l=120u          ; 62 kohm
+* ff_cold. EN is VDD when the band is selected and VSS when it is idle, so the
+* idle divider draws nothing.
+XR1    EN       reference VSS          rppd          w=0.5u  l=120u          ; 62 kohm
 XR2    reference foot    VSS           rppd          w=0.5u  l=80u           ; 42 kohm
 XMR    foot     foot     VSS    VSS    sg13_lv_nmos  w=0.5u  l=1u    ng=1    ; 6.5 uA at 13 uA/um, VGS near 0.5 V
 XCR    reference VDD                   cap_cmim      w=26u   l=26u           ; 1 pF

@@ -6,7 +6,7 @@
 * the weak-inversion squarer moves 1 % for 10 mV of drain voltage, which is
 * larger than the -18 dBm signal and than the test-mode budget.
 
-.subckt detector RF_OUT DET IB_DET VDD VSS
+.subckt detector RF_OUT RF_OUT_900 DET IB_DET VDD VSS
 
 * ------------------------------------------------------------------------------
 *  Bias and PMOS cascode gate
@@ -38,5 +38,11 @@ XMPR   sr     prep   VDD    VDD   sg13_lv_pmos w=10u  l=0.5u ng=1
 XMPRC  prep   vcp    sr     VDD   sg13_lv_pmos w=10u  l=0.5u ng=1
 XMPS   ss     prep   VDD    VDD   sg13_lv_pmos w=10u  l=0.5u ng=1
 XMPSC  DET    vcp    ss     VDD   sg13_lv_pmos w=10u  l=0.5u ng=1
+
+* ------------------------------------------------------------------------------
+*  882 MHz tap
+* ------------------------------------------------------------------------------
+XCT9   RF_OUT_900 gsq             cap_cmim     w=6u   l=6u
+XCR9   grep   VSS                 cap_cmim     w=6u   l=6u
 
 .ends detector

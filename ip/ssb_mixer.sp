@@ -2,7 +2,7 @@
 *  ssb_mixer.sp  --  two LO2 switching quads summed onto E and F
 * ==============================================================================
 
-.subckt ssb_mixer SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_P LO2Q_N E F VDD VSS
+.subckt ssb_mixer SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_P LO2Q_N E F EN VDD VSS
 
 * ------------------------------------------------------------------------------
 *  LO2 gate bias
@@ -13,8 +13,12 @@
 * switches and the transconductors, and both keep a positive margin at ss_cold
 * and ss_hot. The diode takes about 60 uA so that the node, loaded by the four
 * coupling capacitors, settles before the record starts.
+*
+* EN feeds the replica from VDD when the band is selected. Low, it takes the
+* gates to VSS, so the idle quads never conduct and the transconductors' whole
+* current flows through the selected modulator with no switch in its path.
 
-XRL     VDD    BL     VSS           rppd          w=0.5u   l=20u    b=0    ; about 60 uA
+XRL     EN     BL     VSS           rppd          w=0.5u   l=20u    b=0    ; about 60 uA
 XML     BL     BL     VSS    VSS    sg13_lv_nmos  w=0.8u   l=0.13u  ng=1   ; about 70 uA/um against 7.3 uA/um in the transconductors
 XCL     BL     VSS                  cap_cmim      w=37u    l=37u           ; 2 pF
 

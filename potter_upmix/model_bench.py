@@ -56,7 +56,7 @@ def standard_levels(root):
 
 def block_runs(root, seeded):
     baseband, lo = standard_levels(root)
-    standard = {"lo_amplitude": lo, "lo2i_amplitude": lo, "lo2q_amplitude": lo, "ripple_amplitude": 0,
+    standard = {"lo_amplitude": lo, "lo2i_amplitude": lo, "lo2q_amplitude": lo, "ripple_amplitude": 0, "band_select": 0,
                 "bbi_amplitude": baseband, "bbq_amplitude": baseband, "lo2_frequency": LO2_MHZ * 1e6}
     knobs = {
         "upper":  {"lo2_frequency": (LO2_MHZ + LO2_OFFSET_MHZ) * 1e6},

@@ -9,8 +9,12 @@ The simulator's own time points are resampled onto that grid by cubic
 interpolation, because linear interpolation leaks about -82 dBc at a 10 ps
 step.
 
-    python3 -m potter_upmix.spectrum chain rf_out.txt
+    python3 -m potter_upmix.spectrum chain rf_out.txt [rf_out_900.txt]
+    python3 -m potter_upmix.spectrum chain_900 rf_out_900.txt [rf_out.txt]
     python3 -m potter_upmix.spectrum ripple rf_out.txt
+
+A second file is the idle band's output of the same run, and adds the
+isolation figure.
 
 A relative file name is taken from $SIGNOFF_DIR where that is set. The file
 is ngspice ``wrdata`` output: the first two columns are time and the signal.
@@ -29,7 +33,7 @@ BIN_HZ = 1 / RECORD_S
 LOAD_OHM = 50.0
 
 # ------------------------------------------------------------------------------
-#  Frequency plan
+#  Frequency plans
 # ------------------------------------------------------------------------------
 
 WANTED_MHZ = 1818
@@ -42,6 +46,27 @@ LINES_MHZ = {
 }
 SPURS_MHZ = (1773, 1863)
 BAND_MHZ = (500, 3000)
+
+PLAN_1818 = {"wanted": WANTED_MHZ, "lines": LINES_MHZ, "spurs": SPURS_MHZ, "band": BAND_MHZ}
+
+# The second harmonic of 882 MHz lies inside the window, so it counts in the
+# margin and is also printed apart.
+PLAN_900 = {
+    "wanted": 882,
+    "lines": {
+        "lsb": 918,
+        "usb": 1818,
+        "carrier": 900,
+        "im3": 954,
+        "lo2_leak": 1350,
+        "second_harmonic": 1764,
+    },
+    "spurs": (837, 927),
+    "band": (300, 3000),
+}
+
+# The idle output is read over the wider of the two windows.
+ISOLATION_BAND_MHZ = (300, 3000)
 
 
 # ------------------------------------------------------------------------------
@@ -116,59 +141,80 @@ def db(ratio):
     return 20 * math.log10(max(ratio, 1e-30))
 
 
-def dbc(spectrum, megahertz):
-    return db(spectrum[bin_of(megahertz)] / spectrum[bin_of(WANTED_MHZ)])
+def dbc(spectrum, megahertz, wanted=WANTED_MHZ):
+    return db(spectrum[bin_of(megahertz)] / spectrum[bin_of(wanted)])
 
 
-def worst_dbc(spectrum, lines):
+def worst_dbc(spectrum, lines, wanted=WANTED_MHZ):
     """Largest of several lines, relative to the wanted line."""
-    return max(dbc(spectrum, line) for line in lines)
+    return max(dbc(spectrum, line, wanted) for line in lines)
 
 
-def wanted_margin_db(spectrum):
+def band_bins(band):
+    low = math.ceil(band[0] * 1e6 / BIN_HZ - 1e-9)
+    high = math.floor(band[1] * 1e6 / BIN_HZ + 1e-9)
+    return range(low, high + 1)
+
+
+def wanted_margin_db(spectrum, wanted=WANTED_MHZ, band=BAND_MHZ):
     """Wanted line over the largest other line in the band."""
-    low = math.ceil(BAND_MHZ[0] * 1e6 / BIN_HZ - 1e-9)
-    high = math.floor(BAND_MHZ[1] * 1e6 / BIN_HZ + 1e-9)
-    wanted = bin_of(WANTED_MHZ)
-    others = [spectrum[k] for k in range(low, high + 1) if k != wanted]
-    return db(spectrum[wanted] / max(others))
+    index = bin_of(wanted)
+    others = [spectrum[k] for k in band_bins(band) if k != index]
+    return db(spectrum[index] / max(others))
+
+
+def isolation_db(spectrum, idle, wanted=WANTED_MHZ):
+    """Selected output's wanted line over the largest line of the idle output."""
+    largest = max(idle[k] for k in band_bins(ISOLATION_BAND_MHZ))
+    return db(spectrum[bin_of(wanted)] / largest)
 
 
 def power_dbm(amplitude, load=LOAD_OHM):
     return 10 * math.log10(max(amplitude, 1e-30) ** 2 / 2 / load / 1e-3)
 
 
-def chain_figures(spectrum):
+def chain_figures(spectrum, plan=PLAN_1818):
+    wanted = plan["wanted"]
     figures = {
-        "wanted_margin_db": wanted_margin_db(spectrum),
-        "pout_dbm": power_dbm(spectrum[bin_of(WANTED_MHZ)]),
+        "wanted_margin_db": wanted_margin_db(spectrum, wanted, plan["band"]),
+        "pout_dbm": power_dbm(spectrum[bin_of(wanted)]),
     }
-    for name, line in LINES_MHZ.items():
-        figures[f"{name}_dbc"] = dbc(spectrum, line)
+    for name, line in plan["lines"].items():
+        figures[f"{name}_dbc"] = dbc(spectrum, line, wanted)
     return figures
 
 
-def ripple_figures(spectrum):
+def ripple_figures(spectrum, plan=PLAN_1818):
     return {
-        "spur_dbc": worst_dbc(spectrum, SPURS_MHZ),
-        "ripple_wanted_margin_db": wanted_margin_db(spectrum),
+        "spur_dbc": worst_dbc(spectrum, plan["spurs"], plan["wanted"]),
+        "ripple_wanted_margin_db": wanted_margin_db(spectrum, plan["wanted"], plan["band"]),
     }
 
 
-FIGURES = {"chain": chain_figures, "ripple": ripple_figures}
+FIGURES = {
+    "chain": (chain_figures, PLAN_1818),
+    "ripple": (ripple_figures, PLAN_1818),
+    "chain_900": (chain_figures, PLAN_900),
+    "ripple_900": (ripple_figures, PLAN_900),
+}
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in FIGURES:
-        print(f"usage: python3 -m potter_upmix.spectrum {{{'|'.join(FIGURES)}}} FILE", file=sys.stderr)
+    usage = f"usage: python3 -m potter_upmix.spectrum {{{'|'.join(FIGURES)}}} FILE [IDLE_FILE]"
+    if len(argv) not in (3, 4) or argv[1] not in FIGURES:
+        print(usage, file=sys.stderr)
         return 2
-    path = in_run_folder(argv[2])
+    figures, plan = FIGURES[argv[1]]
     try:
-        spectrum = record_lines(path)
+        spectrum = record_lines(in_run_folder(argv[2]))
+        results = figures(spectrum, plan)
+        if len(argv) == 4:
+            idle = record_lines(in_run_folder(argv[3]))
+            results["isolation_db"] = isolation_db(spectrum, idle, plan["wanted"])
     except RecordError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
-    for name, value in FIGURES[argv[1]](spectrum).items():
+    for name, value in results.items():
         print(f"{name} = {value:.3f}")
     return 0
 

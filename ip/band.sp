@@ -1,0 +1,81 @@
+* ==============================================================================
+*  band.sp  --  band decode, bias steering and idle-band holds
+* ==============================================================================
+* BAND is static and changes only between bursts. EN_1818 and EN_900 are
+* complementary levels at VDD or VSS. They also supply the LO2 gate bias of
+* each ssb_mixer and the reference divider of each cmfb, about 70 uA a line,
+* so the output inverters are wide.
+*
+* Instantiated after every other block, because mismatch is drawn per device
+* in instance order and the 1818 MHz samples must keep their draws.
+
+.subckt band BAND IB_DSE_S IB_CM_S IB_BUF_S IB_DSE IB_CM IB_BUF IB_DSE9 IB_CM9 IB_BUF9
++ E F CMC E9 F9 CMC9 EN_1818 EN_900 VDD VSS
+
+* ------------------------------------------------------------------------------
+*  Decode
+* ------------------------------------------------------------------------------
+XMD1N   band_b   BAND     VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XMD1P   band_b   BAND     VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XMD2N   band_s   band_b   VSS      VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+XMD2P   band_s   band_b   VDD      VDD   sg13_lv_pmos  w=4u    l=0.13u  ng=1
+
+* EN_1818 high with BAND low
+XME1N   EN_1818  band_s   VSS      VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
+XME1P   EN_1818  band_s   VDD      VDD   sg13_lv_pmos  w=40u   l=0.13u  ng=4    ; 10 mV at 70 uA
+
+* EN_900 high with BAND high
+XME9N   EN_900   band_b   VSS      VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
+XME9P   EN_900   band_b   VDD      VDD   sg13_lv_pmos  w=40u   l=0.13u  ng=4
+
+* ------------------------------------------------------------------------------
+*  Bias steering
+* ------------------------------------------------------------------------------
+* Each bias current passes one transmission gate on its way to the selected
+* band. The PMOS half carries most of it, because an IB node sits at 0.5 to
+* 0.8 V. Both devices are wide so the drop stays near 10 mV and the bias
+* cascode keeps its headroom at 1.08 V.
+
+* dse bias
+XSD1N   IB_DSE_S EN_1818  IB_DSE   VSS   sg13_lv_nmos  w=10u   l=0.13u  ng=2
+XSD1P   IB_DSE_S EN_900   IB_DSE   VDD   sg13_lv_pmos  w=20u   l=0.13u  ng=2
+XSD9N   IB_DSE_S EN_900   IB_DSE9  VSS   sg13_lv_nmos  w=10u   l=0.13u  ng=2
+XSD9P   IB_DSE_S EN_1818  IB_DSE9  VDD   sg13_lv_pmos  w=20u   l=0.13u  ng=2
+
+* cmfb bias
+XSC1N   IB_CM_S  EN_1818  IB_CM    VSS   sg13_lv_nmos  w=10u   l=0.13u  ng=2
+XSC1P   IB_CM_S  EN_900   IB_CM    VDD   sg13_lv_pmos  w=20u   l=0.13u  ng=2
+XSC9N   IB_CM_S  EN_900   IB_CM9   VSS   sg13_lv_nmos  w=10u   l=0.13u  ng=2
+XSC9P   IB_CM_S  EN_1818  IB_CM9   VDD   sg13_lv_pmos  w=20u   l=0.13u  ng=2
+
+* buffer bias
+XSB1N   IB_BUF_S EN_1818  IB_BUF   VSS   sg13_lv_nmos  w=10u   l=0.13u  ng=2
+XSB1P   IB_BUF_S EN_900   IB_BUF   VDD   sg13_lv_pmos  w=20u   l=0.13u  ng=2
+XSB9N   IB_BUF_S EN_900   IB_BUF9  VSS   sg13_lv_nmos  w=10u   l=0.13u  ng=2
+XSB9P   IB_BUF_S EN_1818  IB_BUF9  VDD   sg13_lv_pmos  w=20u   l=0.13u  ng=2
+
+* ------------------------------------------------------------------------------
+*  Idle bias lines held at VSS
+* ------------------------------------------------------------------------------
+XPD1    IB_DSE   EN_900   VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XPC1    IB_CM    EN_900   VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XPB1    IB_BUF   EN_900   VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XPD9    IB_DSE9  EN_1818  VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XPC9    IB_CM9   EN_1818  VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XPB9    IB_BUF9  EN_1818  VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+
+* ------------------------------------------------------------------------------
+*  Idle tank and loop held at VDD
+* ------------------------------------------------------------------------------
+* With its quads off and its loads' gates at VDD an idle tank carries no
+* current, and these devices hold it at VDD rather than leave it to leakage.
+* The quads' drains then sit above their sources, so no LO2 swing can make
+* them conduct backwards.
+XHE1    E        EN_1818  VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XHF1    F        EN_1818  VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XHC1    CMC      EN_1818  VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XHE9    E9       EN_900   VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XHF9    F9       EN_900   VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XHC9    CMC9     EN_900   VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+
+.ends band

@@ -1,0 +1,34 @@
+* ==============================================================================
+*  buffer_900.sp  --  common-source 50 ohm output stage at 882 MHz
+* ==============================================================================
+* IN is AC-coupled from the output node of dse; its DC is set here.
+
+.subckt buffer_900 IN RF_OUT IB_BUF IT_BUF VDD VSS
+
+* ------------------------------------------------------------------------------
+*  Gate bias
+* ------------------------------------------------------------------------------
+XMD    IB_BUF IB_BUF VSS    VSS   sg13_lv_nmos w=0.77u l=0.13u ng=1   ; 50 uA into a 1:260 copy of XM1
+XRB    IB_BUF IN         VSS          rppd         w=1u    l=19u           ; 5 kohm, well above the source impedance at F
+
+* ------------------------------------------------------------------------------
+*  Output stage
+* ------------------------------------------------------------------------------
+XM1    drain  IN     VSS    VSS   sg13_lv_nmos w=200u  l=0.13u ng=50  ; 17 mA at tt, gm/ID 6 at 85 uA/um, wide because gm follows W here
+XLC    VDD    drain  VSS          coil         l=12.4n f0=882e6       ; choke, the 1818 MHz choke's reactance
+XCT    drain  VSS                 cap_cmim     w=40u   l=40u          ; tunes the choke to 882 MHz
+XCO    drain  RF_OUT              cap_cmim     w=70u   l=70u          ; 7.4 pF, 24 ohm at 882 MHz
+Cwire_out drain VSS 20f                                               ; est. wire
+
+* ------------------------------------------------------------------------------
+*  Test copy
+* ------------------------------------------------------------------------------
+* XMA drives the cascode gate from the copy drain (regulated cascode), because
+* a plain cascode on the short copy moved it more than 1 % as IT_BUF swings.
+
+XMT1   tail   IB_BUF VSS    VSS   sg13_lv_nmos w=0.25u l=0.13u ng=1   ; 20 uA copy of the bias
+XMT2   IT_BUF vcas   tail   VSS   sg13_lv_nmos w=4u    l=1u    ng=1   ; L 1 um for output resistance
+XMA    vcas   tail   VSS    VSS   sg13_lv_nmos w=4u    l=0.5u  ng=1   ; holds tail near 0.38 V
+XRC    VDD    vcas   VSS          rppd         w=0.5u  l=30u          ; about 20 uA into XMA
+
+.ends buffer_900
