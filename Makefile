@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/upmix.toml
 
-.PHONY: all setup gmid gmid-check test chain model signoff plots layout layout-concurrent extracted headroom crossed mismatch clean
+.PHONY: all setup gmid gmid-check test chain model signoff plots layout layout-concurrent extracted headroom crossed mismatch mismatch-record clean
 
 all: gmid-check test
 
@@ -75,8 +75,9 @@ signoff: extracted
 #  Runs beyond CI, recorded in doc/
 # ------------------------------------------------------------------------------
 CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs
-CROSSED_BENCHES := ringdown detector cmfb core
-MISMATCH_SIM    := $(SIGNOFF) sim $(CONFIG) chain --corner tt,ss_hot --samples 30 -j 8 --out build/mismatch
+CROSSED_BENCHES := ringdown detector cmfb core chain ripple screen \
+                   ringdown_900 detector_900 cmfb_900 chain_900 ripple_900 screen_900
+MISMATCH_SIM     = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt,ss_hot --samples 30 -j 8 --out build/mismatch/$(1)
 
 headroom: extracted
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold,ss_hot --schematic -j 2 --out build/headroom
@@ -84,17 +85,22 @@ headroom: extracted
 crossed: extracted
 	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 8 --out build/crossed
 
+# One record a band. A failed run is written into its record, never dropped.
 mismatch: extracted
-	@mkdir -p build
-	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')" > build/mismatch.log
-	@echo '$$ $(MISMATCH_SIM)' >> build/mismatch.log
-	-$(MISMATCH_SIM) >> build/mismatch.log 2>&1; echo $$? > build/mismatch.status
-	$(PYTHON) -m potter_upmix.mismatch build/mismatch build/mismatch.log $$(cat build/mismatch.status) doc/mismatch.rst
+	$(MAKE) --no-print-directory mismatch-record BENCH=chain RECORD=doc/mismatch.rst
+	$(MAKE) --no-print-directory mismatch-record BENCH=chain_900 RECORD=doc/mismatch_900.rst
+
+mismatch-record:
+	@mkdir -p build/mismatch
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')" > build/mismatch/$(BENCH).log
+	@echo '$$ $(call MISMATCH_SIM,$(BENCH))' >> build/mismatch/$(BENCH).log
+	-$(call MISMATCH_SIM,$(BENCH)) >> build/mismatch/$(BENCH).log 2>&1; echo $$? > build/mismatch/$(BENCH).status
+	$(PYTHON) -m potter_upmix.mismatch build/mismatch/$(BENCH) build/mismatch/$(BENCH).log $$(cat build/mismatch/$(BENCH).status) $(RECORD) $(BENCH)
 
 # RUN is the spec folder of one signoff run and LABEL names that run in every
 # title, e.g. make plots RUN=build/signoff/upmix/spec LABEL="CI run of commit e73dd6c".
 # MISMATCH may name doc/mismatch.rst instead of the folder of make mismatch.
-MISMATCH ?= build/mismatch
+MISMATCH ?= build/mismatch/chain
 
 plots:
 	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "make plots: give RUN=<signoff spec folder> and LABEL=<the run that made it>" >&2; exit 1; }

@@ -16,8 +16,8 @@ FIGURES = {"pout_dbm": -3.25, "lsb_dbc": -51.5, "image_dbc": -60.0, "carrier_dbc
            "lo2_leak_dbc": -38.75}
 
 
-def make_sample(root, name, figures=FIGURES, post=True):
-    folder = root / "spec" / "chain" / name
+def make_sample(root, name, figures=FIGURES, post=True, bench="chain"):
+    folder = root / "spec" / bench / name
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("power_mw = 29.5\nsome ngspice line\n")
     if post:
@@ -26,12 +26,12 @@ def make_sample(root, name, figures=FIGURES, post=True):
     return folder
 
 
-def run(root, output_lines=("commit 1234abc", "$ signoff sim cfg chain", "row lsb, met: -51.5 dBc")):
+def run(root, output_lines=("commit 1234abc", "$ signoff sim cfg chain", "row lsb, met: -51.5 dBc"), bench=()):
     output = root / "sim.log"
     output.write_text("\n".join(output_lines) + "\n")
     target = root / "record.rst"
     result = subprocess.run([sys.executable, "-m", "potter_upmix.mismatch", str(root), str(output), "0",
-                             str(target)], capture_output=True, text=True, cwd=ROOT)
+                             str(target), *bench], capture_output=True, text=True, cwd=ROOT)
     return result, target
 
 
@@ -58,6 +58,32 @@ def test_record_holds_figures_and_verdicts(tmp_path):
     assert "   tt, 1, -3.25, -51.50, -60.00, -44.00, -38.75" in text
     assert "row lsb, met: -51.5 dBc" in text
     assert "``signoff sim cfg chain`` on commit 1234abc" in text
+
+
+def test_band_900_reads_its_own_bench_and_figures(tmp_path):
+    figures = {"pout_dbm": -4.5, "lsb_dbc": -45.25, "usb_dbc": -70.0, "carrier_dbc": -52.0, "lo2_leak_dbc": -41.5}
+    make_sample(tmp_path, "ss_hot_sample_3", figures, bench="chain_900")
+    make_sample(tmp_path, "tt_sample_3", bench="chain")
+    result, target = run(tmp_path, bench=("chain_900",))
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert "882 MHz chain" in text
+    assert "   ss_hot, 3, -4.50, -45.25, -70.00, -52.00, -41.50" in text
+    assert "tt, 3" not in text
+
+
+def test_band_900_without_its_sideband_is_a_failed_run(tmp_path):
+    make_sample(tmp_path, "tt_sample_1", bench="chain_900")
+    result, target = run(tmp_path, bench=("chain_900",))
+    assert result.returncode == 1
+    assert "no usb_dbc" in target.read_text()
+
+
+def test_unknown_bench_is_refused(tmp_path):
+    make_sample(tmp_path, "tt_sample_1")
+    result, target = run(tmp_path, bench=("chain_1900",))
+    assert result.returncode == 2
+    assert not target.exists()
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,33 @@
+screen_900 -- gain screen of the 882 MHz band at a baseband 13 dB below the rated level
+* ==============================================================================
+*  screen_900.sp  --  882 MHz output and detector current at the screen level
+* ==============================================================================
+* The same screen baseband as the 1818 MHz band (0.112 Vpp), with BAND high.
+
+.param bb_amplitude = 0.02798
+.param lo_amplitude = 0.3
+.param band_select  = 1
+.include $ROOT/ip/upmix.sp
+.include $ROOT/benches/stimulus.sp
+
+* ------------------------------------------------------------------------------
+*  Supply and test select
+* ------------------------------------------------------------------------------
+Vsupply VDD_BENCH 0 {vdd}
+Vtsel   tsel_s 0 0
+Vtselon tselon_s 0 {vdd}
+Rtsel0  tselon_s TSEL0 1k
+Rtsel1  tsel_s TSEL1 1k
+Rtsel2  tsel_s TSEL2 1k
+Rtsel3  tsel_s TSEL3 1k
+Rtsel4  tsel_s TSEL4 1k
+
+.control
+save v(RF_OUT_900) i(Vatest)
+tran 10p 151.2n 39.9n 10p
+wrdata rf_out_900.txt v(RF_OUT_900)
+meas tran atest_a avg i(Vatest) from=40.0889n to=151.2n
+let detector_ua = -atest_a * 1e6
+echo "detector_ua = $&detector_ua"
+.endc
+.end
