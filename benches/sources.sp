@@ -37,32 +37,21 @@ Rbbqn  bbqn_s BBQ_N 50
 * ------------------------------------------------------------------------------
 *  LO1 and LO2, Q lagging I
 * ------------------------------------------------------------------------------
-.param lo1_half = {lo1_period/2}
-.param lo2_half = {lo2_period/2}
-Vlo1ip lo1ip_s 0 pwl(0 0 {lo_edge/2} {lo_amplitude} {lo1_half-lo_edge/2} {lo_amplitude}
-+ {lo1_half+lo_edge/2} {-lo_amplitude} {lo1_period-lo_edge/2} {-lo_amplitude} {lo1_period} 0)
-+ r=0 td={0.75*lo1_period}
-Vlo1in lo1in_s 0 pwl(0 0 {lo_edge/2} {-lo_amplitude} {lo1_half-lo_edge/2} {-lo_amplitude}
-+ {lo1_half+lo_edge/2} {lo_amplitude} {lo1_period-lo_edge/2} {lo_amplitude} {lo1_period} 0)
-+ r=0 td={0.75*lo1_period}
-Vlo1qp lo1qp_s 0 pwl(0 0 {lo_edge/2} {lo_amplitude} {lo1_half-lo_edge/2} {lo_amplitude}
-+ {lo1_half+lo_edge/2} {-lo_amplitude} {lo1_period-lo_edge/2} {-lo_amplitude} {lo1_period} 0)
-+ r=0
-Vlo1qn lo1qn_s 0 pwl(0 0 {lo_edge/2} {-lo_amplitude} {lo1_half-lo_edge/2} {-lo_amplitude}
-+ {lo1_half+lo_edge/2} {lo_amplitude} {lo1_period-lo_edge/2} {lo_amplitude} {lo1_period} 0)
-+ r=0
-Vlo2ip lo2ip_s 0 pwl(0 0 {lo_edge/2} {lo2i_amplitude} {lo2_half-lo_edge/2} {lo2i_amplitude}
-+ {lo2_half+lo_edge/2} {-lo2i_amplitude} {lo2_period-lo_edge/2} {-lo2i_amplitude} {lo2_period} 0)
-+ r=0 td={0.75*lo2_period}
-Vlo2in lo2in_s 0 pwl(0 0 {lo_edge/2} {-lo2i_amplitude} {lo2_half-lo_edge/2} {-lo2i_amplitude}
-+ {lo2_half+lo_edge/2} {lo2i_amplitude} {lo2_period-lo_edge/2} {lo2i_amplitude} {lo2_period} 0)
-+ r=0 td={0.75*lo2_period}
-Vlo2qp lo2qp_s 0 pwl(0 0 {lo_edge/2} {lo2q_amplitude} {lo2_half-lo_edge/2} {lo2q_amplitude}
-+ {lo2_half+lo_edge/2} {-lo2q_amplitude} {lo2_period-lo_edge/2} {-lo2q_amplitude} {lo2_period} 0)
-+ r=0
-Vlo2qn lo2qn_s 0 pwl(0 0 {lo_edge/2} {-lo2q_amplitude} {lo2_half-lo_edge/2} {-lo2q_amplitude}
-+ {lo2_half+lo_edge/2} {lo2q_amplitude} {lo2_period-lo_edge/2} {lo2q_amplitude} {lo2_period} 0)
-+ r=0
+* The trapezoids are behavioural sources of time, not PWL sources. A PWL
+* corner is a breakpoint, after which the simulator cuts its step to a
+* tenth, so the eight LO pins held the chain near a 7 ps mean step. The same
+* waveform without breakpoints runs at the 10 ps limit with 30 % fewer time
+* points.
+.func lo_phase(t, period, delay) {(t - delay)/period + 0.25 - floor((t - delay)/period + 0.25)}
+.func lo_wave(t, period, delay) {u(t - delay) * max(-1, min(1, (1 - 4*abs(lo_phase(t, period, delay) - 0.5)) * period / (2*lo_edge)))}
+Blo1ip lo1ip_s 0 V = {lo_amplitude}    * lo_wave(time, {lo1_period}, {0.75*lo1_period})
+Blo1in lo1in_s 0 V = {-lo_amplitude}   * lo_wave(time, {lo1_period}, {0.75*lo1_period})
+Blo1qp lo1qp_s 0 V = {lo_amplitude}    * lo_wave(time, {lo1_period}, 0)
+Blo1qn lo1qn_s 0 V = {-lo_amplitude}   * lo_wave(time, {lo1_period}, 0)
+Blo2ip lo2ip_s 0 V = {lo2i_amplitude}  * lo_wave(time, {lo2_period}, {0.75*lo2_period})
+Blo2in lo2in_s 0 V = {-lo2i_amplitude} * lo_wave(time, {lo2_period}, {0.75*lo2_period})
+Blo2qp lo2qp_s 0 V = {lo2q_amplitude}  * lo_wave(time, {lo2_period}, 0)
+Blo2qn lo2qn_s 0 V = {-lo2q_amplitude} * lo_wave(time, {lo2_period}, 0)
 Rlo1ip lo1ip_s LO1I_P 50
 Rlo1in lo1in_s LO1I_N 50
 Rlo1qp lo1qp_s LO1Q_P 50

@@ -67,7 +67,7 @@ set branches = ( $branches @n.xdut.xbuffer_900.xm1.nsg13_lv_nmos[ids] @n.xdut.xb
 set branches = ( $branches @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids] )
 save $branches $copy
 
-tran 10p 311.2n 199.9n 10p
+tran 10p 311.2n 199.9n 40p
 let first_copy = 0
 foreach device $copy
   let first_copy = first_copy + $device
@@ -77,7 +77,7 @@ wrdata testmode.txt $branches first_copy
 alterparam tsel_on = 0
 reset
 save $branches $copy
-tran 10p 311.2n 199.9n 10p
+tran 10p 311.2n 199.9n 40p
 let first_copy = 0
 foreach device $copy
   let first_copy = first_copy + $device
