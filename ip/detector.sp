@@ -5,8 +5,14 @@
 * power with no standing offset. Both sides have regulated cascodes, because
 * the weak-inversion squarer moves 1 % for 10 mV of drain voltage, which is
 * larger than the -18 dBm signal and than the test-mode budget.
+*
+* Each output has its own squarer, tap and gate bias. A second tap on the one
+* squarer gate would load it with the idle output, which cost 3.3 dB of gate
+* swing, and larger taps to win it back would couple RF_OUT to RF_OUT_900
+* below the 40 dB isolation row. Only the selected band's squarer and replica
+* are biased, so the idle pair adds neither current nor offset to DET.
 
-.subckt detector RF_OUT RF_OUT_900 DET IB_DET VDD VSS
+.subckt detector RF_OUT RF_OUT_900 DET IB_DET EN_1818 EN_900 VDD VSS
 
 * ------------------------------------------------------------------------------
 *  Bias and PMOS cascode gate
@@ -18,9 +24,9 @@ XMPCP  vcp    vcp    VDD    VDD   sg13_lv_pmos w=1u   l=1u   ng=1   ; PMOS casco
 * ------------------------------------------------------------------------------
 *  Squarer and replica
 * ------------------------------------------------------------------------------
-XCT    RF_OUT gsq                 cap_cmim     w=6u   l=6u          ; 54 fF tap, about 0.4 of RF_OUT at the gate
-XRS    IB_DET gsq    VSS          rppd         w=0.5u l=38u         ; 20 kohm gate bias
-XRR    IB_DET grep   VSS          rppd         w=0.5u l=38u
+XCT    RF_OUT gsq                 cap_cmim     w=6u   l=6u          ; 54 fF tap, 0.47 of RF_OUT at the gate
+XRS    bias18 gsq    VSS          rppd         w=0.5u l=38u         ; 20 kohm gate bias
+XRR    bias18 grep   VSS          rppd         w=0.5u l=38u
 XCR    grep   VSS                 cap_cmim     w=6u   l=6u          ; replica sees the same gate network
 XMSQ   dsq    gsq    VSS    VSS   sg13_lv_nmos w=20u  l=0.5u ng=2   ; 20 uA, squarer
 XMRE   drep   grep   VSS    VSS   sg13_lv_nmos w=20u  l=0.5u ng=2   ; 20 uA, replica
@@ -40,9 +46,25 @@ XMPS   ss     prep   VDD    VDD   sg13_lv_pmos w=10u  l=0.5u ng=1
 XMPSC  DET    vcp    ss     VDD   sg13_lv_pmos w=10u  l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
-*  882 MHz tap
+*  882 MHz squarer and its replica
 * ------------------------------------------------------------------------------
-XCT9   RF_OUT_900 gsq             cap_cmim     w=6u   l=6u
-XCR9   grep   VSS                 cap_cmim     w=6u   l=6u
+XCT9   RF_OUT_900 gsq9            cap_cmim     w=6.3u l=6.3u        ; 10 % over XCT, because the gate network passes 0.4 dB less at 882 MHz
+XRS9   bias9  gsq9   VSS          rppd         w=0.5u l=38u
+XMSQ9  dsq    gsq9   VSS    VSS   sg13_lv_nmos w=20u  l=0.5u ng=2   ; 20 uA, squarer
+XRR9   bias9  grep9  VSS          rppd         w=0.5u l=38u
+XCR9   grep9  VSS                 cap_cmim     w=6.3u l=6.3u
+XMRE9  drep   grep9  VSS    VSS   sg13_lv_nmos w=20u  l=0.5u ng=2   ; 20 uA, replica
+
+* ------------------------------------------------------------------------------
+*  Band select of the gate bias
+* ------------------------------------------------------------------------------
+* The gate-bias resistors carry no DC, so the gates pass IB_DET with no drop.
+* The idle pair's bias line is held at VSS.
+XG18N  IB_DET EN_1818 bias18 VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XG18P  IB_DET EN_900  bias18 VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XH18   bias18 EN_900  VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XG9N   IB_DET EN_900  bias9  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XG9P   IB_DET EN_1818 bias9  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XH9    bias9  EN_1818 VSS    VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 .ends detector

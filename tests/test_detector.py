@@ -13,10 +13,11 @@ from potter_upmix import detector
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POWERS = [-18.0 + step for step in range(11)]
+WIDE_POWERS = [-18.0 + step for step in range(15)]
 
 
-def levels(response):
-    return [(power, response(power)) for power in POWERS]
+def levels(response, powers=POWERS):
+    return [(power, response(power)) for power in powers]
 
 
 def square_law(power):
@@ -99,4 +100,45 @@ def test_negative_current_fails(tmp_path):
     rows = levels(square_law)
     rows[0] = (rows[0][0], -1e-7)
     result = run_command(write(tmp_path / "run.log", rows))
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_wide_steps_give_both_figures(tmp_path):
+    rows = levels(square_law, WIDE_POWERS)
+    rows[-1] = (rows[-1][0], rows[-1][1] * 10 ** (-1.2 / 10))
+    rows[12] = (rows[12][0], rows[12][1] * 10 ** (0.4 / 10))
+    result = run_command(write(tmp_path / "run.log", rows))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["error_db = 0.000", "error_wide_db = 1.200"]
+
+
+def test_wide_figure_calibrates_at_minus_13_dbm():
+    rows = levels(square_law, WIDE_POWERS)
+    rows[5] = (rows[5][0], rows[5][1] * 2)
+    results = detector.figures(rows)
+    assert results["error_db"] == pytest.approx(3.01, abs=0.01)
+    assert results["error_wide_db"] == pytest.approx(3.01, abs=0.01)
+
+
+def test_locked_steps_alone_give_no_wide_figure():
+    assert set(detector.figures(levels(square_law))) == {"error_db"}
+
+
+def test_wide_steps_that_stop_short_fail(tmp_path):
+    rows = levels(square_law, WIDE_POWERS)[:-2]
+    result = run_command(write(tmp_path / "run.log", rows))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "13 levels, not 15" in result.stderr
+
+
+def test_wide_steps_with_a_gap_fail(tmp_path):
+    rows = levels(square_law, WIDE_POWERS)
+    del rows[12]
+    result = run_command(write(tmp_path / "run.log", rows))
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_garbled_wide_level_fails(tmp_path):
+    rows = levels(square_law, WIDE_POWERS)[:-1]
+    result = run_command(write(tmp_path / "run.log", rows, f"{detector.TAG} -4.0 1.2e-6 3\n"))
     assert result.returncode != 0 and result.stdout == ""
