@@ -3,7 +3,7 @@
 * ==============================================================================
 * IN is AC-coupled from the output node of dse; its DC is set here.
 
-.subckt buffer IN RF_OUT IB_BUF IT_BUF VDD VSS
+.subckt buffer IN RF_OUT IB_BUF IT_BUF EN VDD VSS
 
 * ------------------------------------------------------------------------------
 *  Gate bias
@@ -25,10 +25,12 @@ Cwire_out drain VSS 20f                                               ; est. wir
 * ------------------------------------------------------------------------------
 * XMA drives the cascode gate from the copy drain (regulated cascode), because
 * a plain cascode on the short copy moved it more than 1 % as IT_BUF swings.
+* XRC is fed from EN, VDD while the band is selected, so the idle stage
+* draws nothing.
 
 XMT1   tail   IB_BUF VSS    VSS   sg13_lv_nmos w=0.25u l=0.13u ng=1   ; 20 uA copy of the bias
 XMT2   IT_BUF vcas   tail   VSS   sg13_lv_nmos w=4u    l=1u    ng=1   ; L 1 um for output resistance
 XMA    vcas   tail   VSS    VSS   sg13_lv_nmos w=4u    l=0.5u  ng=1   ; holds tail near 0.38 V
-XRC    VDD    vcas   VSS          rppd         w=0.5u  l=30u          ; about 20 uA into XMA
+XRC    EN     vcas   VSS          rppd         w=0.5u  l=30u          ; about 20 uA into XMA
 
 .ends buffer

@@ -23,14 +23,14 @@ Xif_load      IFI_P IFI_N IFQ_P IFQ_N VDD VSS if_load
 * ------------------------------------------------------------------------------
 Xvi_converter IFI_P IFI_N IFQ_P IFQ_N SI_P SI_N SQ_P SQ_N IB_VI IT_VI VDD VSS vi_converter
 Xssb_mixer    SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_P LO2Q_N E F EN_1818 VDD VSS ssb_mixer
-Xdse          E F CMC BUF_IN IB_DSE IT_DSE VDD VSS dse
+Xdse          E F CMC BUF_IN IB_DSE IT_DSE EN_1818 VDD VSS dse
 Xcmfb         E F CMC IB_CM EN_1818 VDD VSS cmfb
 
 * ------------------------------------------------------------------------------
 *  Output and test
 * ------------------------------------------------------------------------------
-Xbuffer       BUF_IN RF_OUT IB_BUF IT_BUF VDD VSS buffer
-Xdetector     RF_OUT RF_OUT_900 DET IB_DET VDD VSS detector
+Xbuffer       BUF_IN RF_OUT IB_BUF IT_BUF EN_1818 VDD VSS buffer
+Xdetector     RF_OUT RF_OUT_900 DET IB_DET EN_1818 EN_900 VDD VSS detector
 Xtest_mux     DET IT_MIX IT_VI IT_DSE IT_BUF TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 ATEST VDD VSS test_mux
 
 * ------------------------------------------------------------------------------
