@@ -4,8 +4,9 @@ screen -- gain screen at a baseband 13 dB below the rated level
 * ==============================================================================
 * The tester selects DET and applies a baseband 13 dB below the rated 0.5 Vpp
 * (0.112 Vpp), so that every good part lands inside the detector's -18 to
-* -8 dBm range. At that level the corners span about -15.3 to -10.4 dBm, near
-* the middle of the range.
+* -8 dBm range at the locked corners. The crossed corners reach -16.3 to
+* -6.8 dBm, which the detector's -18 to -4 dBm range holds with 1 dB to
+* spare at each end.
 
 .param bb_amplitude = 0.02798
 .param lo_amplitude = 0.3

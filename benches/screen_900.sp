@@ -2,9 +2,12 @@ screen_900 -- gain screen of the 882 MHz band at a baseband 13 dB below the rate
 * ==============================================================================
 *  screen_900.sp  --  882 MHz output and detector current at the screen level
 * ==============================================================================
-* The same screen baseband as the 1818 MHz band (0.112 Vpp), with BAND high.
+* The tester applies a baseband 11 dB below the rated 0.5 Vpp (0.141 Vpp),
+* 2 dB above the 1818 MHz band's, because the 882 MHz output spans about
+* 9 dB over the crossed corners with its lowest at ss_hot. Every corner then
+* lands at least 1 dB inside the detector's -18 to -4 dBm range.
 
-.param bb_amplitude = 0.02798
+.param bb_amplitude = 0.03523
 .param lo_amplitude = 0.3
 .param band_select  = 1
 .include $ROOT/ip/upmix.sp

@@ -344,3 +344,82 @@ sideband by up to 2 dB. Only 4 LO1 at 1800 MHz, which reads the same in
 every offset run, is now kept. Reading the same block runs of seeds 1 to 3
 again with this change gave 1.03, 0.11 and 0.23 dB, and 0.13 dB on the
 nominal netlist.
+
+1.32 Layout builds at once broke each other in the kit's PCell library
+-----------------------------------------------------------------------
+
+The kit's PCell library writes each preprocessed PCell module to a fixed
+file name in the temporary folder and deletes it after loading. Two layout
+builds at once, such as the planted faults' builds or the two sign-off
+configurations that CI runs side by side, then removed each other's files,
+and a build stopped with ``FileNotFoundError`` or a missing PCell
+attribute. The earlier CI passes were timing luck. Eight builds of the
+committed script started together failed 10 times in 48. The layout script
+now makes a temporary folder of its own before it imports the library, and
+``make layout-concurrent`` starts eight builds at once in separate copies
+and fails unless all of them succeed. It passed 8 of 8 in each of its runs
+(section 1.5 of the README).
+
+1.33 Band-select gates dropped 155 mV on a bias line
+----------------------------------------------------
+
+The first transmission gates of ``band`` dropped 155 mV on IB_CM at ss_cold,
+and IB_BUF lost 0.74 % at ss_hot, because the buffer's diode holds that line
+near 0.8 V and its cascode in ``bias`` is close to triode, so every millivolt
+of drop costs about 0.05 % of its current. The gates were widened, and every
+steered current is now within 0.23 % of the bias output with no switch at
+ss_cold and ss_hot.
+
+1.34 Idle tanks and buffers drew their test-copy current
+--------------------------------------------------------
+
+With the other band selected, the test-copy regulators of the idle tank and
+buffer (the resistor and amplifier that drive each copy's cascode gate)
+drew 30 to 54 uA from VDD, because their resistors were tied to VDD. In the
+882 MHz blocks a series device now turns the regulator off with the block's
+own bias. In dse and buffer the resistor is fed from EN_1818 instead of
+VDD, which adds no device, so the 1818 MHz mismatch draws stay as they were.
+
+1.35 Quiet LO pins still forced small time steps
+------------------------------------------------
+
+The LO sources were PWL trapezoids, and each corner is a breakpoint after
+which the simulator cuts its step to a tenth. Held at zero amplitude they
+still kept the band-change bench near a 15 ps step, so 2 us took 13 minutes,
+and in the chain half of all time points were these short steps (a 7 ps
+mean against a 10 ps limit). The trapezoids are now behavioural sources of
+time with the same waveform (equal to 2e-15 V), which the simulator steps at
+its limit. The chain then has 11,132 time points in its record instead of
+15,829.
+
+1.36 One squarer gate for both outputs lost 3.3 dB
+--------------------------------------------------
+
+The first detector tapped RF_OUT_900 onto the same squarer gate as RF_OUT.
+At either band the idle output is an AC ground, so the gate swing fell to
+C / (2C + Cgate), 3.3 dB below the single-band detector. Larger taps would
+have won it back but coupled RF_OUT to RF_OUT_900 at about -27 dB, below the
+isolation rows. Each output now has its own squarer and replica. With both
+pairs biased the standing offset doubled, and the locked range read 1.04 dB
+at tt_hot, so each pair's gate bias now follows its band's enable.
+
+1.37 Detector gate switches wired drain to gate
+-----------------------------------------------
+
+The first band-select gates of the detector's gate bias were netlisted with
+the enable on the source pin, so the squarer's bias line floated and the
+error read 1.7 dB at tt. The pin order is drain, gate, source, bulk.
+
+1.38 Second harmonic of the 882 MHz output from the tank's gate signal
+---------------------------------------------------------------------
+
+The first buffer_900, a copy of the 1818 MHz buffer with its choke doubled,
+left the 1764 MHz line at -29.7 dBc, which set function_900's margin. F9
+itself carries about -33 dBc at 1764 MHz, and a choke of the 1818 MHz
+choke's reactance keeps only 2 dB between 882 and 1764 MHz. A series trap at
+1764 MHz (3 nH and 2.7 pF) that also supplies most of the 882 MHz tuning
+gives 41.4 dB of margin at tt. A 5 nH trap coil first resonated with the
+drain near 2646 MHz and raised that line to -39 dBc, so the coil is 3 nH.
+A tank with its capacitors to VSS pushed its circulating current through
+VDD and the idle buffer's choke onto RF_OUT, so every tank element returns
+to VDD.

@@ -16,13 +16,14 @@
 * ------------------------------------------------------------------------------
 *  Tank
 * ------------------------------------------------------------------------------
-* The tank is centred high on purpose, near 1.94 GHz at tt with LO quiet. The
-* cap_cmim wcs corner, which comes with the slow corners, brings it down to
-* about 1.86 GHz and bcs takes it up to about 2.04 GHz, so the fast corner,
-* with the most gain upstream, gets the least from the tank.
+* The quads, loads and XMN add the same capacitance here as in dse, so a
+* tank copied from dse with L and C doubled sat near 1.13 GHz. XCE and XCF
+* centre it near 915 MHz at tt with LO quiet, where the output at ss_hot is
+* the same with either cap_cmim corner. That centre leaves the least output
+* spread over the corners crossed with the passives.
 XL     E        F        VSS           coil          l=14n   f0=882e6        ; 78 ohm at 882 MHz, the 1818 MHz tank's impedance
-XCE    E        VSS                    cap_cmim      w=38u   l=38u           ; 2.2 pF
-XCF    F        VSS                    cap_cmim      w=38u   l=38u
+XCE    E        VSS                    cap_cmim      w=49.7u l=49.7u         ; 3.8 pF
+XCF    F        VSS                    cap_cmim      w=49.7u l=49.7u
 
 * XRX is most of the tank loss, because XMN cancels most of the coil's. rsil
 * rises about 45 % from -40 to 105 C and 14 % at wcs, so the loaded Q is
@@ -65,7 +66,12 @@ XMC1   bias_p   IB_DSE   mid_p  VSS    sg13_lv_nmos  w=40u   l=0.5u  ng=4
 XMT    mid_test mirror   VSS    VSS    sg13_lv_nmos  w=8u    l=1u    ng=1    ; half of XMB0, 26 uA
 XMCT   IT_DSE   test_gate mid_test VSS  sg13_lv_nmos  w=4u    l=1u    ng=1    ; L 1 um for output resistance
 XMA    test_gate mid_test VSS    VSS    sg13_lv_nmos  w=4u    l=0.5u  ng=1    ; regulated cascode, holds mid_test near 0.38 V
-XRA    VDD      test_gate VSS          rppd          w=0.5u  l=30u           ; about 20 uA into XMA
+XRA    ra_top   test_gate VSS          rppd          w=0.5u  l=30u           ; about 20 uA into XMA
+
+* XRA is fed through XMS so that the idle tank draws nothing. Tied to VDD, it
+* drew 43 uA through XMA with the band idle. bias_p rises to VDD when
+* IB_DSE stops, which turns XMS off.
+XMS    ra_top   bias_p   VDD    VDD    sg13_lv_pmos  w=10u   l=0.13u ng=1    ; about 1.2 kohm on, 25 mV at tt
 
 * ------------------------------------------------------------------------------
 *  Output
