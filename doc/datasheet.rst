@@ -20,15 +20,17 @@ a test mode puts a detector and copies of the bias currents onto an analog
 test bus. The first stage (``upconverter``) is the drawn core. Every other
 block is a schematic with estimated wire loads.
 
-The block diagram shows the signal path and the test path.
+The block diagram shows the signal paths of both bands and the test path.
 
 ::
 
-   BBI, BBQ ─► upconverter ─ IFI, IFQ ─► vi_converter ─► ssb_mixer ─ E, F ─► dse ─► buffer ─► RF_OUT
-   LO1 I, Q ─►  (4 cells)    if_load                     ▲ LO2 I, Q      cmfb          │
-                                                                                   detector ─ DET ─┐
-   IREF ─► bias ─► IB_* to every block          IT_* copies of each block's bias ─► test_mux ◄─ TSEL0..4
-                                                                                           └─► ATEST
+                                                                ┌► ssb_mixer ─ E, F ─► dse ─► buffer ─► RF_OUT            BAND low
+    BBI, BBQ ─► upconverter ─ IFI, IFQ ─► vi_converter ─ SI, SQ ┤   ▲ LO2 I, Q        cmfb
+    LO1 I, Q ─►  (4 cells)    if_load                           └► ssb_mixer ─ E9, F9 ─► dse_900 ─► buffer_900 ─► RF_OUT_900  BAND high
+                                                                   ▲ LO2 I, Q (Q swapped)   cmfb
+    IREF ─► bias ─► band ─► IB_* to the selected band      RF_OUT, RF_OUT_900 ─► detector ─ DET ─┐
+                    IT_* copies of each block's bias ───────────────────────────────────► test_mux ◄─ TSEL0..4
+                                                                                              └─► ATEST
 
 1.1 Pins
 --------
@@ -76,6 +78,14 @@ by a quarter period.
      - output
      - AC-coupled on chip, 50 ohm load to VSS
      - Output at 1818 MHz
+   * - RF_OUT_900
+     - output
+     - AC-coupled on chip, 50 ohm load to VSS
+     - Output at 882 MHz
+   * - BAND
+     - input
+     - 0 V or VDD, static, changed between bursts
+     - Band select, low for 1818 MHz and high for 882 MHz
    * - TSEL0 to TSEL4
      - input
      - 0 V or VDD, at most one high
@@ -222,6 +232,15 @@ lower sideband even in a perfectly matched part. Series rppd resistors at the
 LO1 switch gates form a pole near 450 MHz with the gates, which softens the
 switching and lowers the fifth and seventh LO1 harmonics on X and Y.
 
+In the 882 MHz band the wanted line is LO2 - LO1 - BB (882 MHz) at
+RF_OUT_900. The first-stage sideband falls at 918 MHz, the second-stage
+sideband at 1818 MHz, the carrier and twice LO1 at 900 MHz, the
+third-order product at 954 MHz and the supply spurs at 837 and 927 MHz.
+The fifth LO1 harmonic reaches 918 MHz through the fundamental of LO2,
+so that band's sideband floor lies near -45 dBc. The second harmonic of
+the output (1764 MHz) lies inside the band's 0.3 to 3 GHz window and is
+printed apart.
+
 2.2 Test mode
 -------------
 
@@ -259,7 +278,12 @@ what ATEST carries for each select pin. At most one TSEL pin may be high.
 
 The gain screen selects DET and drives the baseband at 0.112 Vpp
 differential, 13 dB below the rated 0.5 Vpp, so that the output of every
-good part lies inside the detector's range of -18 to -8 dBm. The detector
+good part lies inside the detector's range of -18 to -8 dBm. The 882 MHz
+band is screened at 0.141 Vpp, 11 dB below the rated level, because its
+output is lowest at ss_hot. The detector is also calibrated from -18 to
+-4 dBm, and each band's screen level must lie at least 1 dB inside that
+range at every corner, the crossed ones included. Each output has its own
+squarer, and only the selected band's squarer is biased. The detector
 is calibrated at one point, -13 dBm, at each corner. The step nearest
 -13 dBm gives the calibration power P_cal and current I_cal, and every other
 current I is read as the power P_cal + 10 log10(I / I_cal). The detector

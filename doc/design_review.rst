@@ -195,3 +195,116 @@ below with the fix and the run that covers each.
      - Transmission-gate PMOS devices at 6 um by 0.3 um and a 0.5 um
        steering device on DET, which cut the leakage to 24 nA.
      - detector_hot row (ff, 1.08 V, 105 C); make crossed
+
+3. Review of the built 1818 MHz IP
+==================================
+
+The landed 1818 MHz IP was read as netlists and layout and run on a fresh
+clone, at crossed corners, at mismatch seeds that no project run uses and
+with the LO phase, LO level, baseband common mode and reference current
+moved. Every locked row held wherever it was run. The table lists the three
+findings with the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - CI failed twice on a fresh clone. The planted resistor fault's build
+       stopped in the kit's PCell library, because two layout builds at
+       once overwrite and delete each other's preprocessed PCell modules in
+       the shared temporary folder (8 builds at once: 9 failures in 48).
+     - Serious
+     - The layout script makes a temporary folder of its own before it
+       imports the PCell library (failure note 1.32).
+     - ``make layout-concurrent`` (eight builds at once in separate copies,
+       all must succeed), run by CI; the committed script failed 10 times
+       in 48 the same way
+   * - R19
+     - At ff, 1.32 V, -40 C with slow passives the screen baseband gave
+       -6.8 dBm, above the detector's -8 dBm end, and at ss, 1.08 V, 105 C
+       with fast passives -16.3 dBm. ``make crossed`` ran the block benches
+       only.
+     - Serious
+     - The detector is calibrated from -18 to -4 dBm (own rows
+       detector_wide and detector_900_wide, 1 dB, every corner), and the
+       screen must sit 1 dB inside that range (own rows screen_margin and
+       screen_margin_900, -17 to -5 dBm). The 882 MHz band is screened
+       with a baseband 2 dB higher. ``make crossed`` runs the chain,
+       ripple and screen benches of both bands.
+     - screen_margin, screen_margin_900 and the detector rows; the crossed
+       table of the README
+   * - R20
+     - The lower sideband moves with the phase of LO2 against LO1 (one
+       sample at ss_hot: -51.3, -58.4 and -49.8 dBc at delays of 0, 1/8 and
+       1/4 of the LO2 period).
+     - Minor
+     - Not yet run. The sweep is left for the datasheet work of the second
+       stage.
+     - listed as not run in the README
+
+4. Review of the 900 MHz band plan
+==================================
+
+The plan of the 882 MHz band was read by a reviewer who had no part in it.
+The plan carries each fix, and the table names the run or row that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The band's rows add about 37 chain-length runs, and a band-change
+       bench of over 1 us with the LOs running would take 11 to 19 minutes.
+     - Serious
+     - band_settle runs with the LOs and baseband quiet at a 2 ns step
+       (about 22 s). The isolation figures come from the chain runs. The
+       LO pins are now breakpoint-free trapezoids, which cut the chain's
+       time points by 30 %, and the test-mode bench steps 40 ps.
+     - band_settle row; the CI time in the README
+   * - R22
+     - A 882 MHz tank of the 1818 MHz tank's capacitance swings 0.2 V,
+       starves the loads at ss_cold, raises the buffer's 1764 MHz harmonic
+       and oscillates at ff_cold.
+     - Serious
+     - The tank has twice L and its capacitors are sized for the least
+       spread over the crossed corners (3.8 pF, centre near 913 MHz with
+       LO quiet). The buffer_900 choke is smaller than planned (6 nH), with
+       a series trap at 1764 MHz that also tunes 882 MHz.
+     - function_900, ringdown_900 and pout_900 rows; chain_900 prints the
+       second harmonic
+   * - R23
+     - The 918 MHz floor lies near -48 dBc, about 9 dB above the 1782 MHz
+       floor, through the fifth LO1 harmonic.
+     - Minor
+     - None needed for the -30 dBc row. The nominal 918 MHz line reads
+       -42 to -48 dBc over the corners.
+     - lsb_900 row (6 samples a corner); lsb_900_stretch printed
+   * - R24
+     - The 1 and 5 ns ringdown window does not fit 882 MHz.
+     - Minor
+     - ringdown_900 reads the envelope over one period at 2 and 10 ns after
+       a kick of twice the charge.
+     - ringdown_900 row
+   * - R25
+     - Devices added to an early block, or a second modulator ahead of
+       dse, shift every later mismatch draw.
+     - Minor
+     - band and every 882 MHz instance come after every existing instance.
+       No device was added to an existing block that has later instances
+       after it, except at the end of the detector, whose only later
+       instance is test_mux. The enables of ssb_mixer, cmfb, dse and buffer
+       feed existing resistors from EN_1818 or EN_900 instead of VDD.
+     - make mismatch record of the 1818 MHz chain against the earlier
+       30-seed record

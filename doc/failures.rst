@@ -423,3 +423,27 @@ drain near 2646 MHz and raised that line to -39 dBc, so the coil is 3 nH.
 A tank with its capacitors to VSS pushed its circulating current through
 VDD and the idle buffer's choke onto RF_OUT, so every tank element returns
 to VDD.
+
+1.39 882 MHz tank centred at 1.13 GHz
+-------------------------------------
+
+The first dse_900 doubled the coil and the tank capacitors of dse, and sat
+at 1127 MHz with LO quiet at tt, because about 0.8 pF per end of quad, load
+and negative-resistance capacitance does not double. The buffer_900 gate
+got 74 mV against 114 mV in the 1818 MHz band. The capacitors are now
+3.8 pF, chosen from chain_900 runs at 3.5, 3.8 and 4.0 pF over the locked
+and crossed corners. An LO-quiet AC sweep had put the least spread near
+3.5 pF, but the chain there showed the wcs corners 1.2 to 2.7 dB above the
+bcs ones, partly from rsil's Q corner, which centring cannot remove, so the
+AC sweep is no guide to the output spread.
+
+1.40 882 MHz output spread too wide for one screen level
+--------------------------------------------------------
+
+The 882 MHz output spans 8.96 dB over the locked and crossed corners
+(3.56 dBm at ff_cold_wcs to -5.40 dBm at ss_hot at the rated baseband), and
+moving the tank centre trades only about 0.5 dB of it. At the 1818 MHz
+band's screen baseband ss_hot lands near -18.4 dBm, below the detector's
+range. The 882 MHz band is screened 2 dB higher (0.141 Vpp), and the
+detector's calibrated range was widened at its top end to -4 dBm, where the
+squarer keeps its error under 0.5 dB at every corner.

@@ -1,31 +1,51 @@
 # potter-upmix
 
-potter-upmix is a 1.8 GHz two-step quadrature upconverter IP for the cellular
-modem of an automotive telematics chip. It is built in IHP SG13G2 with sg13_lv
-MOS only, for 1.08 to 1.32 V and -40 to 105 C. An 18 MHz quadrature baseband
-is mixed with quadrature LO1 (450 MHz) by four degenerated Gilbert cells whose
-currents add into two LC tanks, so the IF is in quadrature with no RC-CR
-network. Grounded-source transconductors drive two Gilbert quads on quadrature
-LO2 (1350 MHz), whose currents add into a floating coil. A PMOS negative
-resistance cancels most of the coil's loss, an rsil resistor across the
-coil sets the tank's Q so that the gain falls at the fast cold corner, and
-the tank gives a single-ended output for a common-source 50 ohm buffer. The architecture follows A 900-MHz/1.8-GHz CMOS
-Transmitter for Dual-Band Applications (B. Razavi, IEEE Journal of
-Solid-State Circuits, 1999), Sections III and IV.
+potter-upmix is a two-step quadrature upconverter IP for the cellular modem
+of an automotive telematics chip, with an 1818 MHz and an 882 MHz band. It is
+built in IHP SG13G2 with sg13_lv MOS only, for 1.08 to 1.32 V and -40 to
+105 C. An 18 MHz quadrature baseband is mixed with quadrature LO1 (450 MHz)
+by four degenerated Gilbert cells whose currents add into two LC tanks, so
+the IF is in quadrature with no RC-CR network. Grounded-source
+transconductors drive two single-sideband modulators, each of two Gilbert
+quads on quadrature LO2 (1350 MHz). The 1818 MHz modulator forms
+X LO2I - Y LO2Q and selects LO2 + IF. The 882 MHz modulator is the same
+block with LO2Q_P and LO2Q_N swapped, so it forms X LO2I + Y LO2Q and
+selects LO2 - IF. Each modulator drives its own floating-coil tank, where a
+PMOS negative resistance cancels most of the coil's loss and an rsil
+resistor sets the Q, and its own common-source buffer into 50 ohm. The
+architecture follows A 900-MHz/1.8-GHz CMOS Transmitter for Dual-Band
+Applications (B. Razavi, IEEE Journal of Solid-State Circuits, 1999),
+Sections III and IV.
+
+The band is selected in the current domain. Both modulators sit on the
+transconductors' drains, and only the selected one receives its LO2 gate
+bias, so the whole transconductor current flows through its quads with no
+switch in the signal path. The block `band` decodes the static pin BAND,
+steers the tank, loop and buffer bias currents to the selected band and
+holds the idle band's bias lines at VSS and its tank at VDD. The idle band
+draws no current.
 
 ```
- BBI, BBQ ─► upconverter ─ IFI, IFQ ─► vi_converter ─► ssb_mixer ─ E, F ─► dse ─► buffer ─► RF_OUT
- LO1 I, Q ─►  (4 cells)    if_load                     ▲ LO2 I, Q      cmfb          │
-                                                                                 detector ─ DET ─┐
- IREF ─► bias ─► IB_* to every block          IT_* copies of each block's bias ─► test_mux ◄─ TSEL0..4
-                                                                                         └─► ATEST
+                                                             ┌► ssb_mixer ─ E, F ─► dse ─► buffer ─► RF_OUT            BAND low
+ BBI, BBQ ─► upconverter ─ IFI, IFQ ─► vi_converter ─ SI, SQ ┤   ▲ LO2 I, Q        cmfb
+ LO1 I, Q ─►  (4 cells)    if_load                           └► ssb_mixer ─ E9, F9 ─► dse_900 ─► buffer_900 ─► RF_OUT_900  BAND high
+                                                                ▲ LO2 I, Q (Q swapped)   cmfb
+ IREF ─► bias ─► band ─► IB_* to the selected band      RF_OUT, RF_OUT_900 ─► detector ─ DET ─┐
+                 IT_* copies of each block's bias ───────────────────────────────────► test_mux ◄─ TSEL0..4
+                                                                                           └─► ATEST
 ```
 
-The wanted line is LO2 + LO1 + BB = 1818 MHz. Every circuit is a hand-written
-ngspice subcircuit in `ip/`, one block a file, sized from the gm/ID tables in
-`gmid/`, which `make gmid` generates. The first stage is drawn by
-`layout/upconverter.py` from the kit's PCells, with its Gm devices and tails
-in common-centroid rows between dummies.
+The table gives the two bands.
+
+| BAND | Wanted line | Output | Modulator | Tank and buffer | Line rows read |
+|---|---|---|---|---|---|
+| 0 V | LO2 + LO1 + BB = 1818 MHz | RF_OUT | `ssb_mixer`, E and F | `dse`, `cmfb`, `buffer` | 1782 (sideband), 882 (IF image), 1746 (im3), 1800 (carrier), 1350 (LO2), 1773 and 1863 (supply) MHz |
+| VDD | LO2 - LO1 - BB = 882 MHz | RF_OUT_900 | `ssb_mixer` with LO2Q swapped, E9 and F9 | `dse_900`, `cmfb`, `buffer_900` | 918 (first-stage sideband), 1818 (second-stage sideband), 900 (carrier), 954 (im3), 1350 (LO2), 837 and 927 (supply) MHz |
+
+Every circuit is a hand-written ngspice subcircuit in `ip/`, one block a
+file, sized from the gm/ID tables in `gmid/`, which `make gmid` generates.
+The first stage is drawn by `layout/upconverter.py` from the kit's PCells,
+with its Gm devices and tails in common-centroid rows between dummies.
 
 ## 1 Results
 
