@@ -77,7 +77,8 @@ signoff: extracted
 CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs
 CROSSED_BENCHES := ringdown detector cmfb core chain ripple screen \
                    ringdown_900 detector_900 cmfb_900 chain_900 ripple_900 screen_900 band_settle
-MISMATCH_SIM     = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt,ss_hot --samples 30 -j 8 --out build/mismatch/$(1)
+JOBS            ?= 8
+MISMATCH_SIM     = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt,ss_hot --samples 30 -j $(JOBS) --out build/mismatch/$(1)
 
 headroom: extracted
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold,ss_hot --schematic -j 2 --out build/headroom
