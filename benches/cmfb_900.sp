@@ -58,7 +58,7 @@ Rlo2qn     lo2qn_s   LO2Q_N   50
 Xvi_converter IFI_P IFI_N IFQ_P IFQ_N SI_P SI_N SQ_P SQ_N IB_VI VDD VDD VSS vi_converter
 Xssb_idle     SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_P LO2Q_N VDD VDD VSS VDD VSS ssb_mixer
 Xssb_mixer_900 SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_N LO2Q_P E9 F9 VDD VDD VSS ssb_mixer
-Xdse_900      E9 F9 CMC_LOAD BUF_IN IB_DSE VDD VDD VSS dse_900
+Xdse_900      E9 F9 CMC_LOAD BUF_IN IB_DSE VDD VDD VDD VSS dse_900
 Xcmfb_900     E9 F9 CMC_DRIVE IB_CM VDD VDD VSS cmfb
 Cwire_e9      E9        VSS      10f
 Cwire_f9      F9        VSS      10f

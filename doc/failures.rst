@@ -375,10 +375,13 @@ ss_cold and ss_hot.
 
 With the other band selected, the test-copy regulators of the idle tank and
 buffer (the resistor and amplifier that drive each copy's cascode gate)
-drew 30 to 54 uA from VDD, because their resistors were tied to VDD. In the
-882 MHz blocks a series device now turns the regulator off with the block's
-own bias. In dse and buffer the resistor is fed from EN_1818 instead of
-VDD, which adds no device, so the 1818 MHz mismatch draws stay as they were.
+drew 30 to 54 uA from VDD, because their resistors were tied to VDD. The
+tanks' resistors are now fed from their band's enable (EN_1818, EN_900)
+instead of VDD, which adds no device to dse, so the 1818 MHz mismatch draws
+stay as they were, and holds the idle cascode gate at VSS. The 1818 MHz
+buffer's is fed the same way. In buffer_900 a series device turns the
+regulator off with the buffer's own bias. A first fix of dse_900 with such
+a series device left the idle cascode gate at a level set by leakage.
 
 1.35 Quiet LO pins still forced small time steps
 ------------------------------------------------

@@ -11,7 +11,7 @@
 * Finger widths stay at 10 um or less. The lv PMOS model changes bin above
 * that and a 20 um finger carries about 45 % less current at the same bias.
 
-.subckt dse_900 E F CMC OUT IB_DSE IT_DSE VDD VSS
+.subckt dse_900 E F CMC OUT IB_DSE IT_DSE EN VDD VSS
 
 * ------------------------------------------------------------------------------
 *  Tank
@@ -62,16 +62,12 @@ XMC1   bias_p   IB_DSE   mid_p  VSS    sg13_lv_nmos  w=40u   l=0.5u  ng=4
 *  Test copy
 * ------------------------------------------------------------------------------
 * The cascode gate is driven from the copy drain by XMA, so a test-mode step
-* on IT_DSE neither moves the copy nor reaches IB_DSE.
+* on IT_DSE neither moves the copy nor reaches IB_DSE. XRA is fed from EN, as
+* in dse, so the idle tank draws nothing and its cascode gate sits at VSS.
 XMT    mid_test mirror   VSS    VSS    sg13_lv_nmos  w=8u    l=1u    ng=1    ; half of XMB0, 26 uA
 XMCT   IT_DSE   test_gate mid_test VSS  sg13_lv_nmos  w=4u    l=1u    ng=1    ; L 1 um for output resistance
 XMA    test_gate mid_test VSS    VSS    sg13_lv_nmos  w=4u    l=0.5u  ng=1    ; regulated cascode, holds mid_test near 0.38 V
-XRA    ra_top   test_gate VSS          rppd          w=0.5u  l=30u           ; about 20 uA into XMA
-
-* XRA is fed through XMS so that the idle tank draws nothing. Tied to VDD, it
-* drew 43 uA through XMA with the band idle. bias_p rises to VDD when
-* IB_DSE stops, which turns XMS off.
-XMS    ra_top   bias_p   VDD    VDD    sg13_lv_pmos  w=10u   l=0.13u ng=1    ; about 1.2 kohm on, 25 mV at tt
+XRA    EN       test_gate VSS          rppd          w=0.5u  l=30u           ; about 20 uA into XMA
 
 * ------------------------------------------------------------------------------
 *  Output

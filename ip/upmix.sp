@@ -40,7 +40,7 @@ Xtest_mux     DET IT_MIX IT_VI IT_DSE IT_BUF TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 ATEST
 * X LO2I + Y LO2Q and selects LO2 - IF. Its quads share the transconductors'
 * drains, and only the modulator whose EN is high conducts.
 Xssb_mixer_900 SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_N LO2Q_P E9 F9 EN_900 VDD VSS ssb_mixer
-Xdse_900      E9 F9 CMC9 BUF9_IN IB_DSE9 IT_DSE VDD VSS dse_900
+Xdse_900      E9 F9 CMC9 BUF9_IN IB_DSE9 IT_DSE EN_900 VDD VSS dse_900
 Xcmfb_900     E9 F9 CMC9 IB_CM9 EN_900 VDD VSS cmfb
 Xbuffer_900   BUF9_IN RF_OUT_900 IB_BUF9 IT_BUF VDD VSS buffer_900
 

@@ -139,35 +139,66 @@ and im3 is -51.1 and -49.0 dBc, 14 dB inside its row. The margin was not
 raised, because the first stage's headroom is set by the 0.9 V input common
 mode and the LO1 bias at VDD, and the cost is small.
 
-### 1.2 Crossed corners
+### 1.2 Corners, crossed corners and the gain screen
 
-Each block's shortest bench ran once at corners that cross the
-specification's ranges (`make crossed`, nominal). The
-ringdown bench covers the whole top, the detector bench the bias, buffer,
-detector and test multiplexer, the cmfb bench the second stage, and the core
-bench the drawn first stage with its loads. The limits are those of the
-rows: ringdown at most 0.5, phase margin at least 45 degrees, detector error
-at most 1 dB and the core's unwanted IF lines at most -30 dBc.
+`make crossed` runs the chain, ripple and screen benches of both bands, the
+ringdown, cmfb and detector benches of both bands, the core bench and the
+band-change bench once at corners that cross the specification's ranges,
+nominal. The figures below are from one such run of commit 7f1ae43 with the
+four locked corners added on the command line (`make crossed
+CROSSED_CORNERS=tt,ss_hot,ss_cold,ff_cold,sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs`),
+on the extracted core and the schematics of every other block. The crossed
+corners are sf_hot (sf, 1.08 V, 105 C), fs_cold (fs, 1.32 V, -40 C),
+ff_hot_low (ff, 1.08 V, 105 C), ss_cold_high (ss, 1.32 V, -40 C), tt_hot
+(tt, 1.20 V, 105 C), ss_hot_bcs (ss, 1.08 V, 105 C, fast passives) and
+ff_cold_wcs (ff, 1.32 V, -40 C, slow passives). The screen column is the
+output at the screen baseband (0.112 Vpp in the 1818 MHz band and 0.141 Vpp
+in the 882 MHz band), and the detector columns give its error over the
+locked -18 to -8 dBm range and over the wide -18 to -4 dBm range.
 
-| Corner | Process | VDD (V) | Temp (C) | Passives | ringdown | cmfb PM (deg) | detector (dB) | core (dBc) |
-|---|---|---|---|---|---|---|---|---|
-| sf_hot | sf | 1.08 | 105 | typical | 0.0005 | 102.3 | 0.133 | -60.3 |
-| fs_cold | fs | 1.32 | -40 | typical | 0.0006 | 98.9 | 0.164 | -61.1 |
-| ff_hot_low | ff | 1.08 | 105 | typical | 0.0006 | 101.1 | 0.188 | -60.6 |
-| ss_cold_high | ss | 1.32 | -40 | typical | 0.0006 | 99.8 | 0.119 | -61.0 |
-| tt_hot | tt | 1.20 | 105 | typical | 0.0006 | 100.9 | 0.492 | -60.5 |
-| ss_hot_bcs | ss | 1.08 | 105 | bcs | 0.0004 | 101.4 | 0.449 | -61.8 |
-| ff_cold_wcs | ff | 1.32 | -40 | wcs | 0.0007 | 99.8 | 0.238 | -59.6 |
+The table gives the 1818 MHz band.
 
-The detector first missed its row at the hot crossings with the fast PMOS
-(4.922 dB at ff_hot_low and 1.230 dB at sf_hot, and tt_hot read 0.999 dB),
-because the test multiplexer's off PMOS devices leaked onto ATEST. Those
-devices were lengthened (failure note 1.26), and the detector column gives
-the detector bench rerun on the final test multiplexer. The crossing is kept
-as the own row detector_hot (ff, 1.08 V, 105 C). The ringdown, cmfb and core
-columns are from the circuits of commit 9e9e11b, before the test multiplexer
-and the IT_MIX track of the core were changed. Every block worked at every
-crossing.
+| Corner | pout (dBm) | margin (dB) | lsb (dBc) | im3 (dBc) | isolation (dB) | spur (dBc) | screen (dBm) | detector (dB) | detector -18 to -4 (dB) | ringdown | cmfb PM (deg) | core (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.6 | 35.1 | -56.6 | -49.9 | 61.8 | -43.9 | -10.6 | 0.11 | 0.17 | 0.0006 | 99.5 | -60.8 |
+| ss_hot | -2.7 | 41.2 | -55.5 | -51.0 | 62.6 | -43.9 | -15.2 | 0.29 | 0.29 | 0.0011 | 106.6 | -58.8 |
+| ss_cold | 1.2 | 36.3 | -62.8 | -49.1 | 61.0 | -44.3 | -10.9 | 0.27 | 0.43 | 0.0007 | 104.3 | -59.2 |
+| ff_cold | 3.1 | 32.4 | -53.0 | -47.9 | 59.4 | -43.6 | -9.1 | 0.30 | 0.30 | 0.0005 | 95.1 | -62.5 |
+| sf_hot | -2.0 | 39.8 | -53.0 | -51.4 | 63.4 | -43.7 | -14.4 | 0.11 | 0.11 | 0.0005 | 102.1 | -60.3 |
+| fs_cold | 3.8 | 32.4 | -59.2 | -48.6 | 59.8 | -44.0 | -8.3 | 0.15 | 0.22 | 0.0006 | 98.8 | -61.2 |
+| ff_hot_low | -1.2 | 38.7 | -52.5 | -51.7 | 63.4 | -42.1 | -13.5 | 0.39 | 0.39 | 0.0006 | 100.9 | -60.6 |
+| ss_cold_high | 3.2 | 32.9 | -58.9 | -47.7 | 60.0 | -44.3 | -9.0 | 0.12 | 0.23 | 0.0006 | 99.7 | -61.0 |
+| tt_hot | -0.8 | 37.6 | -53.5 | -51.8 | 63.1 | -43.4 | -13.3 | 0.46 | 0.46 | 0.0006 | 100.8 | -60.5 |
+| ss_hot_bcs | -3.8 | 40.9 | -51.3 | -50.6 | 63.9 | -44.0 | -16.3 | 0.41 | 0.41 | 0.0004 | 101.2 | -61.8 |
+| ff_cold_wcs | 5.1 | 32.2 | -63.1 | -51.1 | 60.1 | -44.7 | -6.8 | 0.21 | 0.23 | 0.0007 | 99.7 | -59.6 |
+
+The table gives the 882 MHz band. Its last column is the band-change time
+of the band_settle bench, which covers both edges.
+
+| Corner | pout (dBm) | margin (dB) | lsb (dBc) | im3 (dBc) | isolation (dB) | spur (dBc) | screen (dBm) | detector (dB) | detector -18 to -4 (dB) | ringdown | cmfb PM (deg) | settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.3 | 41.6 | -44.9 | -49.7 | 53.0 | -43.6 | -10.0 | 0.04 | 0.20 | 0.0007 | 98.1 | 208.9 |
+| ss_hot | -5.4 | 45.4 | -47.7 | -52.6 | 53.2 | -43.2 | -16.0 | 0.44 | 0.44 | 0.0015 | 105.2 | 251.9 |
+| ss_cold | -0.9 | 39.5 | -44.1 | -49.4 | 52.8 | -43.9 | -11.1 | 0.38 | 0.38 | 0.0006 | 102.6 | 245.3 |
+| ff_cold | 1.9 | 40.9 | -42.4 | -45.9 | 52.9 | -44.3 | -8.4 | 0.26 | 0.26 | 0.0001 | 93.5 | 167.2 |
+| sf_hot | -3.6 | 46.1 | -46.1 | -51.2 | 53.3 | -43.4 | -14.0 | 0.13 | 0.25 | 0.0009 | 100.9 | 214.5 |
+| fs_cold | 2.6 | 38.4 | -43.1 | -47.9 | 53.1 | -43.7 | -7.6 | 0.10 | 0.34 | 0.0005 | 97.0 | 202.3 |
+| ff_hot_low | -2.5 | 43.1 | -45.5 | -51.4 | 53.2 | -42.1 | -12.9 | 0.28 | 0.28 | 0.0010 | 99.7 | 210.5 |
+| ss_cold_high | 1.8 | 39.3 | -42.5 | -47.1 | 53.0 | -44.4 | -8.4 | 0.15 | 0.24 | 0.0005 | 98.0 | 207.2 |
+| tt_hot | -2.2 | 44.4 | -45.7 | -52.0 | 53.2 | -43.1 | -12.7 | 0.36 | 0.36 | 0.0011 | 99.4 | 215.1 |
+| ss_hot_bcs | -5.2 | 44.4 | -44.4 | -49.0 | 53.1 | -44.5 | -15.7 | 0.61 | 0.61 | 0.0003 | 99.9 | 182.7 |
+| ff_cold_wcs | 3.6 | 35.1 | -45.3 | -51.8 | 53.1 | -43.0 | -6.6 | 0.14 | 0.37 | 0.0013 | 98.0 | 235.2 |
+
+Every block worked at every corner, and every row that holds at the
+crossed corners was met there. The screen level lies inside the detector's
+wide range with at least 1.7 dB at the low end (ss_hot_bcs, -16.3 dBm) and
+2.6 dB at the high end (ff_cold_wcs, -6.6 dBm in the 882 MHz band). The run
+ends in a non-zero exit, because the sign-off command also judges rows there
+that do not hold at the crossed corners: the locked-range screen rows
+(-18 to -8 dBm) read -6.8 and -8.3 dBm at ff_cold_wcs and fs_cold in the
+1818 MHz band and -6.6 and -7.6 dBm in the 882 MHz band, which is the
+finding of design review R19 that the wide range answers, and the two
+tap rows, which hold at tt only, read -7.5 to -5.6 dB elsewhere.
 
 ### 1.3 Mismatch beyond CI
 
@@ -216,6 +247,83 @@ degeneration resistor by 20 % in the schematic and the layout script, and
 model_lsb must catch it. The model's first designs missed the agreement,
 failure notes 1.28 to 1.31.
 
+### 1.5 Run time of the chain-length benches
+
+The 882 MHz band adds the modulator, tank, loop, buffer and band select to
+the top, 66 MOS devices on 139, and every 1818 MHz bench simulates them idle.
+A chain run at tt took 191 s of one thread against 130 s for the committed
+single-band top in the same conditions, both on a loaded machine. The
+time step, the settling length and the saved nodes were then measured on the
+1818 MHz chain at tt and ss_hot, nominal, all runs on one snapshot of the
+netlists (the 882 MHz blocks of commit 7d89c27).
+
+The step was not set by its 10 ps limit. Every corner of a PWL source is a
+breakpoint, after which ngspice cuts its step to a tenth, and the eight LO
+pins put a corner every 70 ps on average, so half of the record's time
+points were steps of 1 to 5 ps (a 7 ps mean). Raising the limit to 12.5 ps
+cut only 14 % of the points. The LO pins are now driven by a behavioural
+source of time that gives the same trapezoid (the two waveforms differ by
+2e-15 V over three periods), which the simulator steps at its limit. The
+saved nodes were already only those that the figures need.
+
+The table gives the row figures of each variant. Points in record counts the
+time points of the last 111.1 ns.
+
+| LO source | Step limit (ps) | Settling (ns) | Points in record | Corner | Margin (dB) | pout (dBm) | lsb (dBc) | im3 (dBc) | carrier (dBc) |
+|---|---|---|---|---|---|---|---|---|---|
+| PWL | 10 | 40 | 15,829 | tt | 35.06 | 1.60 | -56.86 | -49.89 | -55.92 |
+| PWL | 10 | 40 | 15,829 | ss_hot | 41.17 | -2.77 | -55.45 | -51.05 | -55.53 |
+| PWL | 5 | 40 | 26,546 | tt | 35.01 | 1.59 | -56.56 | -49.91 | -56.06 |
+| PWL | 5 | 40 | 26,546 | ss_hot | 41.09 | -2.74 | -55.42 | -51.11 | -55.81 |
+| PWL | 12.5 | 30 | 13,672 | tt | 35.18 | 1.61 | -56.09 | -49.84 | -55.81 |
+| PWL | 12.5 | 30 | 13,672 | ss_hot | 41.12 | -2.78 | -54.52 | -50.84 | -56.43 |
+| PWL | 10 | 30 | 15,825 | tt | 35.13 | 1.61 | -55.91 | -49.85 | -55.87 |
+| PWL | 10 | 30 | 15,825 | ss_hot | 41.05 | -2.76 | -54.53 | -50.86 | -56.70 |
+| PWL | 10 | 20 | 15,829 | tt | 35.03 | 1.61 | -54.95 | -49.43 | -54.04 |
+| PWL | 10 | 20 | 15,829 | ss_hot | 41.31 | -2.76 | -53.27 | -50.29 | -54.49 |
+| PWL | 12.5 | 20 | 13,675 | tt | 35.08 | 1.62 | -55.05 | -49.42 | -54.03 |
+| PWL | 12.5 | 20 | 13,675 | ss_hot | 41.39 | -2.77 | -53.22 | -50.27 | -54.35 |
+| time function | 10 | 40 | 11,133 | tt | 35.11 | 1.62 | -56.64 | -49.90 | -55.99 |
+| time function | 10 | 40 | 11,131 | ss_hot | 41.24 | -2.76 | -55.54 | -51.00 | -55.62 |
+| time function | 12.5 | 40 | 9,012 | tt | 34.99 | 1.64 | -55.68 | -49.95 | -56.02 |
+| time function | 12.5 | 40 | 8,969 | ss_hot | 41.18 | -2.79 | -55.45 | -50.90 | -54.33 |
+| time function | 15 | 40 | 7,773 | tt | 35.20 | 1.65 | -56.30 | -50.04 | -55.17 |
+| time function | 15 | 40 | 7,692 | ss_hot | 41.30 | -2.83 | -55.10 | -50.90 | -54.09 |
+| time function | 10 | 30 | 11,133 | tt | 35.18 | 1.63 | -55.71 | -49.86 | -55.92 |
+| time function | 10 | 30 | 11,131 | ss_hot | 41.11 | -2.76 | -54.60 | -50.83 | -56.80 |
+| time function | 10 | 80 | 11,132 | tt | 35.13 | 1.62 | -55.61 | -49.75 | -54.70 |
+| time function | 10 | 80 | 11,131 | ss_hot | 41.21 | -2.77 | -54.65 | -50.83 | -54.76 |
+
+The adopted variant, the time function at 10 ps and 40 ns, has 30 % fewer
+time points than the committed PWL at 10 ps. Against the committed bench
+it moves the margin, output, im3 and carrier by 0.09 dB or less at both
+corners and the lower sideband by 0.22 dB at tt and 0.09 dB at ss_hot,
+towards the 5 ps reference (-56.56 and -55.42 dBc). The IF image and LO2
+lines of the nominal netlist (below -80 dBc, not in the table) sit at the
+simulator's floor and move by several dB with any change. The bound of
+0.1 dB on every row is therefore not met for the lower sideband at tt. A
+cut of a third was not reached: a larger step or a shorter settling moves
+the lower sideband and carrier by 1 dB or more. The lower sideband and the
+carrier also move by about 1 dB between records that start at 30, 40 and
+80 ns after the start, with either source, so those two figures carry about
+1 dB of uncertainty from the record's placement alone. The test-mode
+bench reads DC only and now steps 40 ps, which moved its figure from 0.786
+to 0.782 % and its control from 0.036 to 0.037 % at tt with the PWL
+sources (0.786 and 0.039 % with the time function).
+
+The band-change bench runs with the LOs and baseband quiet at a 2 ns step
+and takes 22 s of one thread at tt.
+
+### 1.6 Layout builds at once
+
+The kit's PCell library writes its preprocessed modules to fixed names in
+the temporary folder, so layout builds that ran at once broke each other
+(failure note 1.32). `make layout-concurrent` starts eight builds of the
+core at once, each in its own copy of the layout script, and fails unless
+all eight succeed. On commit 2e348fa it was run six times in a row, 48 of
+48 builds succeeded, and CI runs it once. The committed script of commit
+215041c, started eight at a time in the same way, failed 10 times in 48.
+
 ## 2 Set-up and use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
@@ -256,9 +364,19 @@ The repository holds the following.
 | `gmid/` | gm/ID tables, generated by `potter_upmix/gmid.py` |
 | `signoff/` | The sign-off configurations, the locked limits, the pending list and the crossed corners |
 | `tests/` | Tests of the measurements, their hand-written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The datasheet, the design review table, the failure notes, the mismatch record and the plots |
+| `doc/` | The datasheet, the design review table, the failure notes, the mismatch records of both bands and the plots |
 
 ## 4 Known limitations
+
+The model, the datasheet's curves and the model's rows cover the 1818 MHz
+band only. The 882 MHz band has no model yet.
+
+The 882 MHz output spans 9 dB over the locked and crossed corners, so that
+band is screened with a baseband 2 dB above the 1818 MHz band's, and the
+test program must apply each band's own screen level.
+
+The lower sideband's dependence on the LO2 phase (design review R20) was
+not swept.
 
 The wanted line's margin over every other line is held on the nominal
 netlist only, as the locked rows ask. The largest other line there is
@@ -272,8 +390,8 @@ The LO2 line with mismatch meets its own row at -30 dBc but misses the
 reference design's -40 dBc at ss_hot (-37.6 dBc, the worst of the 30
 samples of section 1.3).
 
-Only the first stage is drawn. The second stage, the output stage and the
-test blocks keep estimated wire loads.
+Only the first stage is drawn. The second stage, both output stages, the
+band select and the test blocks keep estimated wire loads.
 
 The output tank and buffer are assumed to keep lines above 9.2 GHz, which
 would fold into the 2048-point record, far below the band's lines. This was
