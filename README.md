@@ -202,15 +202,28 @@ tap rows, which hold at tt only, read -7.5 to -5.6 dB elsewhere.
 
 ### 1.3 Mismatch beyond CI
 
-`make mismatch` runs the chain at tt and ss_hot over 30 fixed-seed samples
-each and writes `doc/mismatch.rst`, with every sample's lower sideband, IF
-image, carrier, LO2 line and output, the command and commit that made them,
-and every failed run. The run of commit d266673 gave, over its 60
-samples, a lower sideband of at most -51.1 dBc, an IF image of at most
--63.6 dBc, a carrier of at most -39.8 dBc, an LO2 line of at most -37.6 dBc
-(all at ss_hot) and an output of at least -3.1 dBm at ss_hot, and no run
-failed. The test multiplexer was resized while that run went on, which the
-record states; the chain holds every TSEL low.
+`make mismatch` runs the chain of each band at tt and ss_hot over 30
+fixed-seed samples and writes one record a band, `doc/mismatch.rst` and
+`doc/mismatch_900.rst`, with every sample's figures, the command and commit
+that made them, and every failed run.
+
+The 882 MHz record is from commit 0545e1e (`make mismatch-record
+BENCH=chain_900 RECORD=doc/mismatch_900.rst JOBS=5`). Over its 60 samples
+the 918 MHz sideband is at most -43.4 dBc (tt), the 1818 MHz sideband at
+most -75.7 dBc, the carrier at most -40.7 dBc and the LO2 line at most
+-47.4 dBc (all three at ss_hot), the output at least -5.9 dBm at ss_hot, and
+no run failed. The 918 MHz sideband meets the -40 dBc stretch in every
+sample. Its netlist differs from the final one only in how the idle
+dse_900 turns off its test-copy regulator (commit 7a7b046), which is off the
+signal path.
+
+The 1818 MHz record was not run again on this band's netlists. It stands
+from commit d266673, before the 882 MHz blocks, and gave over its 60 samples
+a lower sideband of at most -51.1 dBc, an IF image of at most -63.6 dBc, a
+carrier of at most -39.8 dBc, an LO2 line of at most -37.6 dBc (all at
+ss_hot) and an output of at least -3.1 dBm at ss_hot, and no run failed. The
+882 MHz blocks come after every existing instance, so each seed draws the
+same mismatch on the 1818 MHz blocks as it did then.
 
 ### 1.4 Behavioural model
 
