@@ -450,3 +450,14 @@ band's screen baseband ss_hot lands near -18.4 dBm, below the detector's
 range. The 882 MHz band is screened 2 dB higher (0.141 Vpp), and the
 detector's calibrated range was widened at its top end to -4 dBm, where the
 squarer keeps its error under 0.5 dB at every corner.
+
+1.41 Planted faults written against an earlier top
+--------------------------------------------------
+
+The two faults that patch ``ip/upmix.sp`` (LO2 Q pair crossed, and the
+882 MHz modulator's LO2 Q left unswapped) were written before the enables
+reached ``dse``, ``buffer`` and ``detector``. Their context lines no longer
+matched, the patches did not apply, and a whole CI run ended in SIGNOFF FAIL
+on the faults check alone while every row was met. Both patches were made
+again from the final top. A fault patch must be remade whenever a line near
+its hunk changes.

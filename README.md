@@ -356,13 +356,18 @@ measurements on synthetic records. Both install the Python packages first.
 
 `make layout` draws `build/gds/upconverter.gds` and `make extracted` adds
 Magic's extraction of it with the parallel fingers merged, which the benches
-of `signoff/upmix.toml` simulate. `make signoff` runs every check of
-`signoff/upmix.toml`. `make model` runs the model bench at tt with its three mismatch samples.
-`make headroom`, `make crossed` and `make mismatch` run
-the longer sweeps of sections 1.1 to 1.3. `.ci/run` is what CI runs: it
-installs what it uses, rebuilds the gm/ID tables and compares them with the
-committed ones, runs the tests, draws and extracts the core, prints
-`signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+of `signoff/upmix.toml` simulate. Every layout build makes a temporary
+folder of its own, and `make layout-concurrent` runs eight builds at once.
+`make signoff` runs every check of `signoff/upmix.toml`. `make model` runs
+the model bench at tt with its three mismatch samples. `make headroom`,
+`make crossed` and `make mismatch` run the longer sweeps of sections 1.1 to
+1.3, and `make mismatch-record BENCH=chain_900 RECORD=doc/mismatch_900.rst`
+runs one band's record alone. The 882 MHz chain at the typical corner is
+`signoff sim signoff/upmix.toml chain_900 --corner tt`. `.ci/run` is what
+CI runs: it installs what it uses, rebuilds the gm/ID tables and compares
+them with the committed ones, runs the tests, runs the eight layout builds
+at once, draws and extracts the core, prints `signoff/pending` and runs
+`signoff run` on each configuration in `signoff/`.
 
 ## 3 Contents
 
