@@ -50,70 +50,83 @@ with its Gm devices and tails in common-centroid rows between dummies.
 ## 1 Results
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
-frequency plan, test mode, results, curves and power by block in one place.
+frequency plan, test mode, results, curves and power by block of the
+1818 MHz band in one place.
 
-The table gives the figures of the CI run of commit b854f5b (`.ci/run` on a
-fresh clone with an empty HOME, 2026-12-20). The first stage (`upconverter`) is
-drawn, and every bench simulates its extraction with the parallel fingers
-merged (`make extracted`); every other block is simulated on its schematic
-with estimated wire loads. Rows with mismatch give the worst of six
-fixed-seed samples, and the model's rows the worst of its three. The run
-ended in `SIGNOFF PASS` for both configurations, and `signoff/pending` is
-empty. The planted faults (LO2 Q pair crossed, the QQ cell's degeneration
-resistor 20 % short, two wires of the core crossed) were caught. The
-detector_hot row is held at ff_cold's process and passives at 1.08 V and
-105 C, so its figure stands under ff_cold.
+The tables give each row at the four locked corners. The first stage
+(`upconverter`) is drawn, and every bench that holds the whole top
+simulates its extraction with the parallel fingers merged (`make
+extracted`); every other block is simulated on its schematic with
+estimated wire loads, and the detector and cmfb benches hold no drawn
+block. The nominal figures are from the `make crossed` run of commit
+7f1ae43 with the locked corners added (section 1.2). The rows with
+mismatch samples, the test-mode rows and the model's rows are not in that
+run and are left empty here; a whole CI run of commit 3716db7 (`.ci/run`
+on a fresh clone with an empty HOME) met every row of `signoff/upmix.toml`
+and `signoff/upconverter.toml` and failed only its faults check, because two
+fault patches no longer applied (failure note 1.41). In that run the model
+read 1.12, 0.30 and 0.27 dB against the transistors on its three samples,
+the test-mode row read at most 0.850 % (1818 MHz band, ff_cold), the
+882 MHz chain's 30-sample record of section 1.3 gives the band's mismatch
+figures at tt and ss_hot, and `signoff/pending` is empty.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
-|---|---|---|---|---|---|---|---|
-| Wanted line over every other, 0.5 to 3 GHz, tt alone (dB) | at least 20 | 36.1 |  |  |  | extracted core | chain |
-| Wanted line over every other, 0.5 to 3 GHz (dB) | at least 20 | 36.1 | 42.5 | 37.6 | 33.2 | extracted core | chain |
-| Output at 1818 MHz (dBm) | at least -8 | 1.6 | -2.6 | 1.2 | 3.0 | extracted core | chain |
-| Lower sideband, 6 samples (dBc) | at most -30 | -52.3 | -51.3 | -56.6 | -50.7 | extracted core | chain |
-| IF image, 6 samples (dBc) | at most -30 | -67.6 | -65.7 | -68.2 | -68.6 | extracted core | chain |
-| Third-order product (dBc) | at most -35 | -50.0 | -51.1 | -49.0 | -48.1 | extracted core | chain |
-| Carrier, 6 samples (dBc) | at most -30 | -40.8 | -39.8 | -39.5 | -40.5 | extracted core | chain |
-| LO2 line, 6 samples (dBc), own row | at most -30 | -40.5 | -38.5 | -39.5 | -40.4 | extracted core | chain |
-| Supply spurs (dBc) | at most -40 | -43.5 | -43.6 | -43.5 | -43.7 | extracted core | ripple |
-| Power (mW) | at most 50 at tt | 31.4 |  |  |  | extracted core | chain |
-| Detector error (dB) | at most 1 | 0.051 | 0.307 | 0.363 | 0.332 | schematic | detector |
-| Detector error at ff, 1.08 V, 105 C (dB), own row | at most 1 |  |  |  | 0.332 | schematic | detector |
-| Test-mode bias shift (%) | at most 1 | 0.784 | 0.78 | 0.842 | 0.851 | extracted core | testmode |
-| Test-mode control run (%), own row | at most 0.1 | 0.037 | 0.07 | 0.0618 | 0.0159 | extracted core | testmode |
-| Common-mode loop phase margin (deg) | at least 45 | 99.6 | 106.7 | 104.4 | 95.2 | schematic | cmfb |
-| Ringdown, 5 ns over 1 ns | at most 0.5 | 0.000565 | 0.00108 | 0.00069 | 0.000464 | extracted core | ringdown |
-| Output at the screen level, 0.112 Vpp (dBm), own row | -18 to -8 | -10.6 | -15.0 | -10.9 | -9.2 | extracted core | screen |
-| Model against transistors, lower sideband, 3 samples (dB) | at most 2 | 1.03 |  |  |  | model and extracted core | model |
-| Model's own lower sideband, nominal (dBc), own row | at most -40 | -56.6 |  |  |  | model | model |
-| Third-order term's adjacent-channel power, GMSK, 3 samples (dBc) | printed | -46.9 |  |  |  | model | model |
+The table gives the 1818 MHz band.
 
-The stretch rows on the lower sideband and IF image (at most -40 dBc) are
-met, at worst -50.7 and -65.7 dBc. The model's three samples put its lower
-sideband 1.03, 0.11 and 0.23 dB from the transistors' (-60.3, -52.3 and
--57.3 dBc); on the nominal netlist it reads -56.6 dBc against the chain's
--56.4 dBc, of which the odd LO1 harmonic paths alone make -56.7 dBc and the
-fundamental path -91.5 dBc. With the planted resistor fault the model's own
-row read -33.2 dBc in the fault's rerun of the same CI run.
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|
+| function_tt: 1818 MHz line above every other line from 0.5 to 3 GHz, typical (dB) | at least 20 | 35.1 |  |  |  | extracted core |
+| function: 1818 MHz line above every other line from 0.5 to 3 GHz (dB) | at least 20 | 35.1 | 41.2 | 36.3 | 32.4 | extracted core |
+| pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.6 | -2.7 | 1.2 | 3.1 | extracted core |
+| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| im3: Third-order product at 1746 MHz (dBc) | at most -35 | -49.9 | -51.0 | -49.1 | -47.9 | extracted core |
+| carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| supply_spur: Spurs at 1773 and 1863 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.9 | -43.9 | -44.3 | -43.6 | extracted core |
+| power: Supply power at typical (mW) | at most 50 | 31.5 |  |  |  | extracted core |
+| isolation_1818: 1818 MHz band selected: wanted line over the largest line at RF_OUT_900, 0.3 to 3 GHz (dB) | at least 40 | 61.8 | 62.6 | 61.0 | 59.4 | extracted core |
+| detector: Detector error, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.114 | 0.291 | 0.273 | 0.299 | schematic |
+| detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.395 | schematic |
+| detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.165 | 0.291 | 0.429 | 0.299 | schematic |
+| detector_tap: Squarer gate swing per volt of RF_OUT at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.3 |  |  |  | schematic |
+| testmode: Largest bias-current shift on entering and leaving test mode within one record (%) | at most 1 |  |  |  |  | extracted core |
+| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 |  |  |  |  | extracted core |
+| cmfb: Phase margin of the common-mode loop at E and F (deg) | at least 45 | 99.5 | 106.6 | 104.3 | 95.1 | schematic |
+| ringdown: Negative-resistance stage, LO and baseband quiet: output envelope 5 ns after a kick over that 1 ns after | at most 0.5 | 0.0006 | 0.0011 | 0.0007 | 0.0005 | extracted core |
+| screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.6 | -15.2 | -10.9 | -9.1 | extracted core |
+| screen_margin: Output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.6 | -15.2 | -10.9 | -9.1 | extracted core |
+| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 |  |  |  |  | model and extracted core |
+| model_lsb: Model's lower sideband at tt, nominal, from block runs of the extracted core (dBc) | at most -40 |  |  |  |  | model and extracted core |
+| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 |  |  |  |  | extracted core |
+| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 |  |  |  |  | extracted core |
+| adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed |  |  |  |  | model and extracted core |
 
-The core's own configuration (`signoff/upconverter.toml`, kind analog)
-passed DRC, LVS and extraction in the same run, and its row, the largest
-unwanted line of X + jY (-468, +432 and -432 MHz) against the +468 MHz line
-with 6 samples, read at most -52.7 dBc against -30 dBc. Its area is 62,101 um2 in 248.9 by
-249.5 um.
+The table gives the 882 MHz band.
 
-The plots in `doc/plots/` are drawn by `make plots RUN=FOLDER LABEL=TEXT`
-from one run folder, and section 4 of the datasheet names the run that drew
-each.
-
-The chain bench took 92 s of one thread at tt with the extracted core,
-alone on the machine (`signoff sim signoff/upmix.toml chain --corner tt
---samples 0` on commit 25941ee, whose circuits are those of the table),
-against a budget of 150 s. The whole CI run took 1707 s of wall time on
-8 cores, against an aim of 30 minutes. There the IP's sign-off run takes
-all 8 cores and the core's own runs take what is left at a lower priority.
-Two earlier CI runs of the same rows, with the configurations sharing the
-cores evenly and the core bench at a 10 ps step, took 2209 s (commit
-234be41) and 2130 s (commit c444b1a).
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|
+| function_900_tt: 882 MHz line above every other line from 0.3 to 3 GHz, typical (dB) | at least 20 | 41.6 |  |  |  | extracted core |
+| function_900: 882 MHz line above every other line from 0.3 to 3 GHz (dB) | at least 20 | 41.6 | 45.4 | 39.5 | 40.9 | extracted core |
+| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.284 | -5.4 | -0.883 | 1.9 | extracted core |
+| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 |  |  |  |  | extracted core |
+| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| carrier_900: Carrier and twice LO1 at 900 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.7 | -52.6 | -49.4 | -45.9 | extracted core |
+| supply_spur_900: Spurs at 837 and 927 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.6 | -43.2 | -43.9 | -44.3 | extracted core |
+| power_900: Supply power at typical, 882 MHz band (mW) | at most 50 | 37.8 |  |  |  | extracted core |
+| isolation_900: 882 MHz band selected: wanted line over the largest line at RF_OUT, 0.3 to 3 GHz (dB) | at least 40 | 53.0 | 53.2 | 52.8 | 52.9 | extracted core |
+| band_settle: Bias currents within 1 % and tank common mode within 10 mV after a BAND edge (ns) | at most 1000 | 208.9 | 251.9 | 245.3 | 167.2 | extracted core |
+| detector_900: Detector error at 882 MHz, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.036 | 0.441 | 0.376 | 0.255 | schematic |
+| detector_900_wide: Detector error at 882 MHz, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.196 | 0.441 | 0.376 | 0.255 | schematic |
+| detector_900_tap: Squarer gate swing per volt of RF_OUT_900 at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.8 |  |  |  | schematic |
+| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 |  |  |  |  | extracted core |
+| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 |  |  |  |  | extracted core |
+| ringdown_900: 882 MHz negative-resistance stage, LO and baseband quiet: envelope 10 ns after a kick over that 2 ns after | at most 0.5 | 0.0007 | 0.0015 | 0.0006 | 0.0001 | extracted core |
+| cmfb_900: Phase margin of the common-mode loop at E9 and F9 (deg) | at least 45 | 98.1 | 105.2 | 102.6 | 93.5 | schematic |
+| screen_range_900: 882 MHz output at its gain-screen baseband (0.141 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.0 | -16.0 | -11.1 | -8.4 | extracted core |
+| screen_margin_900: 882 MHz output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.0 | -16.0 | -11.1 | -8.4 | extracted core |
 
 ### 1.1 Headroom
 
@@ -326,6 +339,20 @@ sources (0.786 and 0.039 % with the time function).
 
 The band-change bench runs with the LOs and baseband quiet at a 2 ns step
 and takes 22 s of one thread at tt.
+
+The whole CI run of commit 3716db7 (fresh clone, empty HOME, 8 cores) took
+3276 s of wall time, against an aim of 30 minutes, so that aim is not met
+with both bands. The IP's configuration ran about 150 simulations, 56 of
+them chain runs and 8 test-mode runs, each test-mode run as long as about
+four chain runs. The 882 MHz test-mode runs started 39 minutes into the run
+and ran about 12 minutes, and the faults check, which reruns its rows with
+each fault, took the last 302 s. The test-mode runs of both bands now come
+first in `signoff/upmix.toml`. On that fully loaded
+machine a chain run took about 4 minutes of wall time and a test-mode run
+about 12. A chain run at tt alone on a lightly loaded machine took 92 s of
+one thread before the 882 MHz blocks and the time-function sources (commit
+25941ee) and 191 s of CPU with the 882 MHz blocks and the PWL sources on a
+loaded one, which the time-function sources cut by about 30 %.
 
 ### 1.6 Layout builds at once
 
