@@ -346,8 +346,9 @@ with both bands. The IP's configuration ran about 150 simulations, 56 of
 them chain runs and 8 test-mode runs, each test-mode run as long as about
 four chain runs. The 882 MHz test-mode runs started 39 minutes into the run
 and ran about 12 minutes, and the faults check, which reruns its rows with
-each fault, took the last 302 s. The test-mode runs of both bands now come
-first in `signoff/upmix.toml`. On that fully loaded
+each fault, took the last 302 s. Listing the test-mode benches first in
+`signoff/upmix.toml` did not move them: the next run started with the chain
+again. On that fully loaded
 machine a chain run took about 4 minutes of wall time and a test-mode run
 about 12. A chain run at tt alone on a lightly loaded machine took 92 s of
 one thread before the 882 MHz blocks and the time-function sources (commit
