@@ -53,22 +53,16 @@ The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
 frequency plan, test mode, results, curves and power by block of the
 1818 MHz band in one place.
 
-The tables give each row at the four locked corners. The first stage
-(`upconverter`) is drawn, and every bench that holds the whole top
-simulates its extraction with the parallel fingers merged (`make
-extracted`); every other block is simulated on its schematic with
-estimated wire loads, and the detector and cmfb benches hold no drawn
-block. The nominal figures are from the `make crossed` run of commit
-7f1ae43 with the locked corners added (section 1.2). The rows with
-mismatch samples, the test-mode rows and the model's rows are not in that
-run and are left empty here; a whole CI run of commit 3716db7 (`.ci/run`
-on a fresh clone with an empty HOME) met every row of `signoff/upmix.toml`
-and `signoff/upconverter.toml` and failed only its faults check, because two
-fault patches no longer applied (failure note 1.41). In that run the model
-read 1.12, 0.30 and 0.27 dB against the transistors on its three samples,
-the test-mode row read at most 0.850 % (1818 MHz band, ff_cold), the
-882 MHz chain's 30-sample record of section 1.3 gives the band's mismatch
-figures at tt and ss_hot, and `signoff/pending` is empty.
+The tables give each row at the four locked corners, from the CI run of
+commit 822e43c (`.ci/run` on a fresh clone with an empty HOME, 2993 s of
+wall time on 8 cores), which ended in `SIGNOFF PASS` for both configurations with all three planted faults caught. Rows with mismatch give the
+worst of six fixed-seed samples, and the model's rows the worst of its three.
+The first stage (`upconverter`) is drawn, and every bench that holds the
+whole top simulates its extraction with the parallel fingers merged (`make
+extracted`); every other block is simulated on its schematic with estimated
+wire loads, and the detector and cmfb benches hold no drawn block. The
+detector_hot row is held at ff_cold's process and passives at 1.08 V and
+105 C, so its figure stands under ff_cold. `signoff/pending` is empty.
 
 The table gives the 1818 MHz band.
 
@@ -77,11 +71,11 @@ The table gives the 1818 MHz band.
 | function_tt: 1818 MHz line above every other line from 0.5 to 3 GHz, typical (dB) | at least 20 | 35.1 |  |  |  | extracted core |
 | function: 1818 MHz line above every other line from 0.5 to 3 GHz (dB) | at least 20 | 35.1 | 41.2 | 36.3 | 32.4 | extracted core |
 | pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.6 | -2.7 | 1.2 | 3.1 | extracted core |
-| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
-| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.2 | -51.5 | -56.7 | -50.5 | extracted core |
+| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -66.3 | -64.6 | -67.2 | -67.4 | extracted core |
 | im3: Third-order product at 1746 MHz (dBc) | at most -35 | -49.9 | -51.0 | -49.1 | -47.9 | extracted core |
-| carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
-| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.5 | -39.7 | -39.3 | -40.1 | extracted core |
+| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.4 | -38.3 | -39.4 | -40.4 | extracted core |
 | supply_spur: Spurs at 1773 and 1863 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.9 | -43.9 | -44.3 | -43.6 | extracted core |
 | power: Supply power at typical (mW) | at most 50 | 31.5 |  |  |  | extracted core |
 | isolation_1818: 1818 MHz band selected: wanted line over the largest line at RF_OUT_900, 0.3 to 3 GHz (dB) | at least 40 | 61.8 | 62.6 | 61.0 | 59.4 | extracted core |
@@ -89,17 +83,17 @@ The table gives the 1818 MHz band.
 | detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.395 | schematic |
 | detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.165 | 0.291 | 0.429 | 0.299 | schematic |
 | detector_tap: Squarer gate swing per volt of RF_OUT at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.3 |  |  |  | schematic |
-| testmode: Largest bias-current shift on entering and leaving test mode within one record (%) | at most 1 |  |  |  |  | extracted core |
-| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 |  |  |  |  | extracted core |
+| testmode: Largest bias-current shift on entering and leaving test mode within one record (%) | at most 1 | 0.786 | 0.782 | 0.845 | 0.850 | extracted core |
+| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.039 | 0.068 | 0.058 | 0.013 | extracted core |
 | cmfb: Phase margin of the common-mode loop at E and F (deg) | at least 45 | 99.5 | 106.6 | 104.3 | 95.1 | schematic |
 | ringdown: Negative-resistance stage, LO and baseband quiet: output envelope 5 ns after a kick over that 1 ns after | at most 0.5 | 0.0006 | 0.0011 | 0.0007 | 0.0005 | extracted core |
 | screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.6 | -15.2 | -10.9 | -9.1 | extracted core |
 | screen_margin: Output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.6 | -15.2 | -10.9 | -9.1 | extracted core |
-| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 |  |  |  |  | model and extracted core |
-| model_lsb: Model's lower sideband at tt, nominal, from block runs of the extracted core (dBc) | at most -40 |  |  |  |  | model and extracted core |
-| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 |  |  |  |  | extracted core |
-| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 |  |  |  |  | extracted core |
-| adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed |  |  |  |  | model and extracted core |
+| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 1.1 |  |  |  | model and extracted core |
+| model_lsb: Model's lower sideband at tt, nominal, from block runs of the extracted core (dBc) | at most -40 | -56.7 |  |  |  | model and extracted core |
+| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.2 | -51.5 | -56.7 | -50.5 | extracted core |
+| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 | -66.3 | -64.6 | -67.2 | -67.4 | extracted core |
+| adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed | -46.9 |  |  |  | model and extracted core |
 
 The table gives the 882 MHz band.
 
@@ -107,12 +101,12 @@ The table gives the 882 MHz band.
 |---|---|---|---|---|---|---|
 | function_900_tt: 882 MHz line above every other line from 0.3 to 3 GHz, typical (dB) | at least 20 | 41.6 |  |  |  | extracted core |
 | function_900: 882 MHz line above every other line from 0.3 to 3 GHz (dB) | at least 20 | 41.6 | 45.4 | 39.5 | 40.9 | extracted core |
-| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.284 | -5.4 | -0.883 | 1.9 | extracted core |
-| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
-| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 |  |  |  |  | extracted core |
-| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
-| carrier_900: Carrier and twice LO1 at 900 MHz, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
-| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 |  |  |  |  | extracted core |
+| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.288 | -5.4 | -0.881 | 1.9 | extracted core |
+| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 | -43.8 | -46.3 | -43.6 | -41.5 | extracted core |
+| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 | -43.8 | -46.3 | -43.6 | -41.5 | extracted core |
+| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 | -81.0 | -77.8 | -77.7 | -78.6 | extracted core |
+| carrier_900: Carrier and twice LO1 at 900 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.8 | -40.7 | -39.8 | -40.7 | extracted core |
+| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 | -47.5 | -48.0 | -48.9 | -43.9 | extracted core |
 | im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.7 | -52.6 | -49.4 | -45.9 | extracted core |
 | supply_spur_900: Spurs at 837 and 927 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.6 | -43.2 | -43.9 | -44.3 | extracted core |
 | power_900: Supply power at typical, 882 MHz band (mW) | at most 50 | 37.8 |  |  |  | extracted core |
@@ -121,8 +115,8 @@ The table gives the 882 MHz band.
 | detector_900: Detector error at 882 MHz, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.036 | 0.441 | 0.376 | 0.255 | schematic |
 | detector_900_wide: Detector error at 882 MHz, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.196 | 0.441 | 0.376 | 0.255 | schematic |
 | detector_900_tap: Squarer gate swing per volt of RF_OUT_900 at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.8 |  |  |  | schematic |
-| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 |  |  |  |  | extracted core |
-| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 |  |  |  |  | extracted core |
+| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 | 0.784 | 0.780 | 0.842 | 0.850 | extracted core |
+| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.035 | 0.068 | 0.061 | 0.015 | extracted core |
 | ringdown_900: 882 MHz negative-resistance stage, LO and baseband quiet: envelope 10 ns after a kick over that 2 ns after | at most 0.5 | 0.0007 | 0.0015 | 0.0006 | 0.0001 | extracted core |
 | cmfb_900: Phase margin of the common-mode loop at E9 and F9 (deg) | at least 45 | 98.1 | 105.2 | 102.6 | 93.5 | schematic |
 | screen_range_900: 882 MHz output at its gain-screen baseband (0.141 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.0 | -16.0 | -11.1 | -8.4 | extracted core |
@@ -341,8 +335,9 @@ The band-change bench runs with the LOs and baseband quiet at a 2 ns step
 and takes 22 s of one thread at tt.
 
 The whole CI run of commit 3716db7 (fresh clone, empty HOME, 8 cores) took
-3276 s of wall time, against an aim of 30 minutes, so that aim is not met
-with both bands. The IP's configuration ran about 150 simulations, 56 of
+3276 s of wall time and failed only its faults check (failure note 1.41).
+The CI run of commit 822e43c passed in 2993 s. Both miss the aim of 30
+minutes, so that aim is not met with both bands. The IP's configuration ran about 150 simulations, 56 of
 them chain runs and 8 test-mode runs, each test-mode run as long as about
 four chain runs. The 882 MHz test-mode runs started 39 minutes into the run
 and ran about 12 minutes, and the faults check, which reruns its rows with
