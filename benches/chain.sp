@@ -32,9 +32,24 @@ set second = ( @n.xdut.xvi_converter.xmip.nsg13_lv_nmos[ids] @n.xdut.xvi_convert
 set second = ( $second @n.xdut.xvi_converter.xmqp.nsg13_lv_nmos[ids] @n.xdut.xvi_converter.xmqn.nsg13_lv_nmos[ids] )
 set output = ( @n.xdut.xdse.xmn.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] )
 save $first $second $output
+* output stages and quads, for the kit's 1.6 V bound
+set terminals = ( v(VSS) v(xdut.ib_buf) v(xdut.buf_in) v(xdut.xbuffer.drain) v(xdut.xbuffer.tail) )
+set terminals = ( $terminals v(xdut.xbuffer.vcas) v(xdut.it_buf) v(xdut.ib_buf9) v(xdut.buf9_in) )
+set terminals = ( $terminals v(xdut.xbuffer_900.drain) v(xdut.xbuffer_900.tail) v(xdut.xbuffer_900.vcas) )
+set terminals = ( $terminals v(xdut.xbuffer_900.source) v(xdut.e) v(xdut.f) v(xdut.e9) v(xdut.f9) )
+set terminals = ( $terminals v(xdut.si_p) v(xdut.si_n) v(xdut.sq_p) v(xdut.sq_n) )
+set terminals = ( $terminals v(xdut.xssb_mixer.gip) v(xdut.xssb_mixer.gin) v(xdut.xssb_mixer.gqp) v(xdut.xssb_mixer.gqn) )
+set terminals = ( $terminals v(xdut.xssb_mixer_900.gip) v(xdut.xssb_mixer_900.gin) )
+set terminals = ( $terminals v(xdut.xssb_mixer_900.gqp) v(xdut.xssb_mixer_900.gqn) )
+save $terminals
 tran 10p 151.2n 39.9n 10p
 wrdata rf_out.txt v(RF_OUT)
 wrdata rf_out_900.txt v(RF_OUT_900)
+set wr_vecnames
+set wr_singlescale
+wrdata terminals.txt $terminals
+unset wr_vecnames
+unset wr_singlescale
 
 * operating point over the record
 meas tran supply_a avg i(Vsupply) from=40.0889n to=151.2n

@@ -5,6 +5,8 @@
 import math
 import os
 
+import numpy as np
+
 
 class RecordError(Exception):
     """A bench's output cannot be read, or does not hold what a figure needs."""
@@ -37,6 +39,31 @@ def read_numbers(path, tag=None, skip=0):
                 raise RecordError(f"{path}:{number}: value is not finite")
             rows.append((number, values))
     return rows
+
+
+def read_named(path):
+    """Names and a 2-D array of a wrdata file written with wr_vecnames and
+    wr_singlescale: a header of names, then a time column and one column a name.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError:
+        raise RecordError(f"{path}: no such file") from None
+    if len(header) < 2:
+        raise RecordError(f"{path}: the header names no quantity")
+    if len(set(header)) != len(header):
+        raise RecordError(f"{path}: a name appears twice in the header")
+    rows = read_numbers(path, skip=1)
+    if len(rows) < 2:
+        raise RecordError(f"{path}: {len(rows)} rows, too few")
+    for number, values in rows:
+        if len(values) != len(header):
+            raise RecordError(f"{path}:{number}: {len(values)} columns against {len(header)} names")
+    data = np.array([values for _, values in rows])
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return header, data
 
 
 def in_run_folder(path):

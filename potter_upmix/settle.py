@@ -23,7 +23,7 @@ import sys
 
 import numpy as np
 
-from potter_upmix.records import RecordError, in_run_folder, read_numbers
+from potter_upmix.records import RecordError, in_run_folder, read_named
 
 CURRENT_TOLERANCE = 0.01
 VOLTAGE_TOLERANCE_V = 10e-3
@@ -45,25 +45,10 @@ class SettleError(RecordError):
 
 def read_record(path):
     """Time, the BAND column and a dict of quantities, each keyed by name."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-    except OSError:
-        raise RecordError(f"{path}: no such file") from None
+    header, data = read_named(path)
     if len(header) < 3 or header[1] != "band":
         raise RecordError(f"{path}: the header does not name time, band and the quantities")
-    if len(set(header)) != len(header):
-        raise RecordError(f"{path}: a name appears twice in the header")
-    rows = read_numbers(path, skip=1)
-    if len(rows) < 2:
-        raise RecordError(f"{path}: {len(rows)} rows, too few")
-    for number, values in rows:
-        if len(values) != len(header):
-            raise RecordError(f"{path}:{number}: {len(values)} columns against {len(header)} names")
-    data = np.array([values for _, values in rows])
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not increase")
     quantities = {}
     for column, name in enumerate(header[2:], 2):
         parts = name.rsplit("_", 2)
