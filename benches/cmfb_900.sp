@@ -30,21 +30,12 @@ Rifqn      IFQ_N     VDD      50
 *  LO2, Q lagging I
 * ------------------------------------------------------------------------------
 .param lo_amplitude = 0.3
-.param lo_edge      = 75p
 .param lo2_period   = {1/1350e6}
-.param lo2_half     = {lo2_period/2}
-Vlo2ip lo2ip_s 0 pwl(0 0 {lo_edge/2} {lo_amplitude} {lo2_half-lo_edge/2} {lo_amplitude}
-+ {lo2_half+lo_edge/2} {-lo_amplitude} {lo2_period-lo_edge/2} {-lo_amplitude} {lo2_period} 0)
-+ r=0 td={0.75*lo2_period}
-Vlo2in lo2in_s 0 pwl(0 0 {lo_edge/2} {-lo_amplitude} {lo2_half-lo_edge/2} {-lo_amplitude}
-+ {lo2_half+lo_edge/2} {lo_amplitude} {lo2_period-lo_edge/2} {lo_amplitude} {lo2_period} 0)
-+ r=0 td={0.75*lo2_period}
-Vlo2qp lo2qp_s 0 pwl(0 0 {lo_edge/2} {lo_amplitude} {lo2_half-lo_edge/2} {lo_amplitude}
-+ {lo2_half+lo_edge/2} {-lo_amplitude} {lo2_period-lo_edge/2} {-lo_amplitude} {lo2_period} 0)
-+ r=0
-Vlo2qn lo2qn_s 0 pwl(0 0 {lo_edge/2} {-lo_amplitude} {lo2_half-lo_edge/2} {-lo_amplitude}
-+ {lo2_half+lo_edge/2} {lo_amplitude} {lo2_period-lo_edge/2} {lo_amplitude} {lo2_period} 0)
-+ r=0
+.include $ROOT/benches/lo_wave.sp
+Blo2ip lo2ip_s 0 V = {lo_amplitude}   * lo_wave(time, {lo2_period}, {0.75*lo2_period})
+Blo2in lo2in_s 0 V = {-lo_amplitude}  * lo_wave(time, {lo2_period}, {0.75*lo2_period})
+Blo2qp lo2qp_s 0 V = {lo_amplitude}   * lo_wave(time, {lo2_period}, 0)
+Blo2qn lo2qn_s 0 V = {-lo_amplitude}  * lo_wave(time, {lo2_period}, 0)
 Rlo2ip     lo2ip_s   LO2I_P   50
 Rlo2in     lo2in_s   LO2I_N   50
 Rlo2qp     lo2qp_s   LO2Q_P   50

@@ -8,9 +8,7 @@ core -- drawn upconverter core between the chain's sources and loads
 
 .param bb_amplitude = 0.125
 .param lo_amplitude = 0.3
-.param lo_edge      = 75p
 .param lo1_period   = {1/450e6}
-.param lo1_half     = {lo1_period/2}
 .param bb_frequency = 18e6
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/if_load.sp
@@ -62,18 +60,11 @@ Rbbqn  bbqn_s BBQ_N 50
 * ------------------------------------------------------------------------------
 *  LO1, Q lagging I
 * ------------------------------------------------------------------------------
-Vlo1ip lo1ip_s 0 pwl(0 0 {lo_edge/2} {lo_amplitude} {lo1_half-lo_edge/2} {lo_amplitude}
-+ {lo1_half+lo_edge/2} {-lo_amplitude} {lo1_period-lo_edge/2} {-lo_amplitude} {lo1_period} 0)
-+ r=0 td={0.75*lo1_period}
-Vlo1in lo1in_s 0 pwl(0 0 {lo_edge/2} {-lo_amplitude} {lo1_half-lo_edge/2} {-lo_amplitude}
-+ {lo1_half+lo_edge/2} {lo_amplitude} {lo1_period-lo_edge/2} {lo_amplitude} {lo1_period} 0)
-+ r=0 td={0.75*lo1_period}
-Vlo1qp lo1qp_s 0 pwl(0 0 {lo_edge/2} {lo_amplitude} {lo1_half-lo_edge/2} {lo_amplitude}
-+ {lo1_half+lo_edge/2} {-lo_amplitude} {lo1_period-lo_edge/2} {-lo_amplitude} {lo1_period} 0)
-+ r=0
-Vlo1qn lo1qn_s 0 pwl(0 0 {lo_edge/2} {-lo_amplitude} {lo1_half-lo_edge/2} {-lo_amplitude}
-+ {lo1_half+lo_edge/2} {lo_amplitude} {lo1_period-lo_edge/2} {lo_amplitude} {lo1_period} 0)
-+ r=0
+.include $ROOT/benches/lo_wave.sp
+Blo1ip lo1ip_s 0 V = {lo_amplitude}   * lo_wave(time, {lo1_period}, {0.75*lo1_period})
+Blo1in lo1in_s 0 V = {-lo_amplitude}  * lo_wave(time, {lo1_period}, {0.75*lo1_period})
+Blo1qp lo1qp_s 0 V = {lo_amplitude}   * lo_wave(time, {lo1_period}, 0)
+Blo1qn lo1qn_s 0 V = {-lo_amplitude}  * lo_wave(time, {lo1_period}, 0)
 Rlo1ip lo1ip_s LO1I_P 50
 Rlo1in lo1in_s LO1I_N 50
 Rlo1qp lo1qp_s LO1Q_P 50

@@ -9,7 +9,6 @@
 * on-chip coupling capacitors start at their final charge. A pin whose
 * amplitude is 0 is held at that mean.
 
-.param lo_edge      = 75p
 .param lo1_period   = {1/450e6}
 .param lo2_period   = {1/lo2_frequency}
 .param bb_frequency = 18e6
@@ -37,13 +36,7 @@ Rbbqn  bbqn_s BBQ_N 50
 * ------------------------------------------------------------------------------
 *  LO1 and LO2, Q lagging I
 * ------------------------------------------------------------------------------
-* The trapezoids are behavioural sources of time, not PWL sources. A PWL
-* corner is a breakpoint, after which the simulator cuts its step to a
-* tenth, so the eight LO pins held the chain near a 7 ps mean step. The same
-* waveform without breakpoints runs at the 10 ps limit with 30 % fewer time
-* points.
-.func lo_phase(t, period, delay) {(t - delay)/period + 0.25 - floor((t - delay)/period + 0.25)}
-.func lo_wave(t, period, delay) {u(t - delay) * max(-1, min(1, (1 - 4*abs(lo_phase(t, period, delay) - 0.5)) * period / (2*lo_edge)))}
+.include $ROOT/benches/lo_wave.sp
 Blo1ip lo1ip_s 0 V = {lo_amplitude}    * lo_wave(time, {lo1_period}, {0.75*lo1_period})
 Blo1in lo1in_s 0 V = {-lo_amplitude}   * lo_wave(time, {lo1_period}, {0.75*lo1_period})
 Blo1qp lo1qp_s 0 V = {lo_amplitude}    * lo_wave(time, {lo1_period}, 0)

@@ -3,17 +3,18 @@ testmode_900 -- bias currents of the 882 MHz band while TSEL0 to TSEL4 are stepp
 *  testmode_900.sp  --  bias shift in test mode, 882 MHz band
 * ==============================================================================
 * The baseband is held at its common mode so that only DC and whole LO
-* periods remain in the branches read. The second run holds TSEL low and
-* must read almost nothing. The record starts at 200 ns, because the
-* transconductor bias node settles from the LO2 start over tens of ns, and a
-* record that started at 40 ns drifted 0.5 % with nothing switched.
+* periods remain in the branches read. One run holds two records: TSEL stays
+* low through the first, which must read almost nothing, and steps through
+* the second. The first record starts at 200 ns, because the transconductor
+* bias node settles from the LO2 start over tens of ns, and a record that
+* started at 40 ns drifted 0.5 % with nothing switched.
 
 .param bb_amplitude = 0
 .param lo_amplitude = 0.3
 .param band_select  = 1
-.param tsel_on      = 1
-.param record_start = 200.0889n
-.param segment      = {1e-6/9/7}
+.param control_start = 200.0889n
+.param record_start  = {control_start + 1e-6/9}
+.param segment       = {1e-6/9/7}
 .include $ROOT/ip/upmix.sp
 .include $ROOT/benches/stimulus.sp
 
@@ -25,16 +26,16 @@ Vsupply VDD_BENCH 0 {vdd}
 * ------------------------------------------------------------------------------
 *  TSEL steps, one segment each, 1 ns edges through 1 kohm
 * ------------------------------------------------------------------------------
-Vtsel0  tsel0_s 0 pwl(0 0 {record_start+1*segment} 0 {record_start+1*segment+1n} {vdd*tsel_on}
-+                     {record_start+2*segment} {vdd*tsel_on} {record_start+2*segment+1n} 0)
-Vtsel1  tsel1_s 0 pwl(0 0 {record_start+2*segment} 0 {record_start+2*segment+1n} {vdd*tsel_on}
-+                     {record_start+3*segment} {vdd*tsel_on} {record_start+3*segment+1n} 0)
-Vtsel2  tsel2_s 0 pwl(0 0 {record_start+3*segment} 0 {record_start+3*segment+1n} {vdd*tsel_on}
-+                     {record_start+4*segment} {vdd*tsel_on} {record_start+4*segment+1n} 0)
-Vtsel3  tsel3_s 0 pwl(0 0 {record_start+4*segment} 0 {record_start+4*segment+1n} {vdd*tsel_on}
-+                     {record_start+5*segment} {vdd*tsel_on} {record_start+5*segment+1n} 0)
-Vtsel4  tsel4_s 0 pwl(0 0 {record_start+5*segment} 0 {record_start+5*segment+1n} {vdd*tsel_on}
-+                     {record_start+6*segment} {vdd*tsel_on} {record_start+6*segment+1n} 0)
+Vtsel0  tsel0_s 0 pwl(0 0 {record_start+1*segment} 0 {record_start+1*segment+1n} {vdd}
++                     {record_start+2*segment} {vdd} {record_start+2*segment+1n} 0)
+Vtsel1  tsel1_s 0 pwl(0 0 {record_start+2*segment} 0 {record_start+2*segment+1n} {vdd}
++                     {record_start+3*segment} {vdd} {record_start+3*segment+1n} 0)
+Vtsel2  tsel2_s 0 pwl(0 0 {record_start+3*segment} 0 {record_start+3*segment+1n} {vdd}
++                     {record_start+4*segment} {vdd} {record_start+4*segment+1n} 0)
+Vtsel3  tsel3_s 0 pwl(0 0 {record_start+4*segment} 0 {record_start+4*segment+1n} {vdd}
++                     {record_start+5*segment} {vdd} {record_start+5*segment+1n} 0)
+Vtsel4  tsel4_s 0 pwl(0 0 {record_start+5*segment} 0 {record_start+5*segment+1n} {vdd}
++                     {record_start+6*segment} {vdd} {record_start+6*segment+1n} 0)
 Rtsel0  tsel0_s TSEL0 1k
 Rtsel1  tsel1_s TSEL1 1k
 Rtsel2  tsel2_s TSEL2 1k
@@ -67,21 +68,11 @@ set branches = ( $branches @n.xdut.xbuffer_900.xm1.nsg13_lv_nmos[ids] @n.xdut.xb
 set branches = ( $branches @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids] )
 save $branches $copy
 
-tran 10p 311.2n 199.9n 40p
+tran 10p 422.3112n 199.9n 40p
 let first_copy = 0
 foreach device $copy
   let first_copy = first_copy + $device
 end
 wrdata testmode.txt $branches first_copy
-
-alterparam tsel_on = 0
-reset
-save $branches $copy
-tran 10p 311.2n 199.9n 40p
-let first_copy = 0
-foreach device $copy
-  let first_copy = first_copy + $device
-end
-wrdata control.txt $branches first_copy
 .endc
 .end

@@ -3,16 +3,15 @@
 # ==============================================================================
 """Read the testmode bench's bias branches and print the largest shift.
 
-The record starts at RECORD_START_S and holds seven equal segments: normal
+    python3 -m potter_upmix.testmode testmode.txt
+
+The file is ngspice ``wrdata`` output with one time and one current column
+per branch, and holds two records of one run. The control record starts at
+CONTROL_START_S with TSEL held low and must read almost nothing. The stepped
+record follows it at RECORD_START_S and holds seven equal segments: normal
 mode, TSEL0 to TSEL4 in turn, and normal mode again. Each branch is averaged
-over five whole LO1 periods in every segment, after SETTLE_S, and every
-segment is compared with the first.
-
-    python3 -m potter_upmix.testmode testmode.txt control.txt
-
-The first file is the run that steps TSEL, the second a run with TSEL held
-low, which must read almost nothing. Each file is ngspice ``wrdata`` output
-with one time and one current column per branch.
+over five whole LO1 periods in every segment of a record, after SETTLE_S, and
+every segment is compared with the first of its record.
 """
 
 import sys
@@ -21,8 +20,9 @@ import numpy as np
 
 from potter_upmix.records import RecordError, in_run_folder, read_numbers
 
-RECORD_START_S = 200.0889e-9
+CONTROL_START_S = 200.0889e-9
 RECORD_S = 1e-6 / 9
+RECORD_START_S = CONTROL_START_S + RECORD_S
 SEGMENTS = 7
 SETTLE_S = 3e-9
 WINDOW_S = 5 / 450e6
@@ -58,12 +58,12 @@ def window_mean(time, values, start, stop):
     return np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start)
 
 
-def segment_means(time, currents):
-    """Mean of every branch in every segment: one row a segment."""
+def segment_means(time, currents, record_start=RECORD_START_S):
+    """Mean of every branch in every segment of the record: one row a segment."""
     length = RECORD_S / SEGMENTS
     means = []
     for segment in range(SEGMENTS):
-        start = RECORD_START_S + segment * length + SETTLE_S
+        start = record_start + segment * length + SETTLE_S
         means.append([window_mean(time, column, start, start + WINDOW_S) for column in currents.T])
     return np.array(means)
 
@@ -79,13 +79,13 @@ def largest_shift_pct(means):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m potter_upmix.testmode STEPPED CONTROL", file=sys.stderr)
+    if len(argv) != 2:
+        print("usage: python3 -m potter_upmix.testmode FILE", file=sys.stderr)
         return 2
-    paths = [in_run_folder(path) for path in argv[1:]]
     try:
-        shift, branch = largest_shift_pct(segment_means(*read_branches(paths[0])))
-        control, _ = largest_shift_pct(segment_means(*read_branches(paths[1])))
+        time, currents = read_branches(in_run_folder(argv[1]))
+        shift, branch = largest_shift_pct(segment_means(time, currents))
+        control, _ = largest_shift_pct(segment_means(time, currents, CONTROL_START_S))
     except BranchError as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1

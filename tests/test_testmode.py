@@ -16,16 +16,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEGMENT_S = testmode.RECORD_S / testmode.SEGMENTS
 
 
-def branches(steps, ripple=0.2):
-    """Currents with a 450 MHz ripple and a step per segment; steps[b][k] is a fraction."""
+def branches(steps, ripple=0.2, start=testmode.RECORD_START_S):
+    """Currents with a 450 MHz ripple and a step per segment of the record at
+    start; steps[b][k] is a fraction. The other record is quiet."""
     generator = np.random.default_rng(3)
     stop = testmode.RECORD_START_S + testmode.RECORD_S
     time = np.cumsum(np.concatenate(([0.0], 10e-12 * (0.5 + generator.random(int(stop / 5e-12))))))
     time = time[time <= stop + 1e-10]
+    inside = (time >= start) & (time < start + testmode.RECORD_S)
     columns = []
     for base, shifts in zip((50e-6, 2e-3, 13e-3), steps):
-        segment = np.clip(((time - testmode.RECORD_START_S) // SEGMENT_S).astype(int), 0, testmode.SEGMENTS - 1)
-        level = base * (1 + np.array(shifts)[segment] * (time >= testmode.RECORD_START_S))
+        segment = np.clip(((time - start) // SEGMENT_S).astype(int), 0, testmode.SEGMENTS - 1)
+        level = base * (1 + np.array(shifts)[segment] * inside)
         columns.append(level * (1 + ripple * np.sin(2 * np.pi * 450e6 * time)))
     return time, np.array(columns).T
 
@@ -77,18 +79,26 @@ def test_return_to_normal_mode_is_compared_too():
 
 
 def test_command_prints_both_figures(tmp_path):
-    stepped = write(tmp_path / "testmode.txt", *branches([QUIET, [0, 0.01, 0, 0, 0, 0, 0], QUIET]))
-    control = write(tmp_path / "control.txt", *branches([QUIET, QUIET, QUIET]))
-    result = run_command(stepped, control)
+    path = write(tmp_path / "testmode.txt", *branches([QUIET, [0, 0.01, 0, 0, 0, 0, 0], QUIET]))
+    result = run_command(path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["bias_shift_pct"]) == pytest.approx(1.0, abs=0.01)
     assert float(figures["testmode_control_pct"]) < 1e-3
 
 
-def test_missing_control_file_fails(tmp_path):
-    stepped = write(tmp_path / "testmode.txt", *branches([QUIET, QUIET, QUIET]))
-    result = run_command(stepped, str(tmp_path / "absent.txt"))
+def test_control_record_is_read_apart_from_the_stepped_one(tmp_path):
+    steps = [QUIET, QUIET, [0, 0, 0.003, 0, 0, 0, 0]]
+    path = write(tmp_path / "testmode.txt", *branches(steps, start=testmode.CONTROL_START_S))
+    result = run_command(path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["testmode_control_pct"]) == pytest.approx(0.3, abs=0.01)
+    assert float(figures["bias_shift_pct"]) < 1e-3
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_command(str(tmp_path / "absent.txt"))
     assert result.returncode != 0 and result.stdout == ""
 
 
@@ -97,22 +107,22 @@ def test_garbled_line_fails(tmp_path):
     lines = open(path).read().splitlines()
     lines[100] = lines[100][:40]
     open(path, "w").write("\n".join(lines) + "\n")
-    result = run_command(path, path)
+    result = run_command(path)
     assert result.returncode != 0 and result.stdout == ""
 
 
 def test_short_record_fails(tmp_path):
     time, currents = branches([QUIET, QUIET, QUIET])
-    keep = time < 120e-9
+    keep = time < testmode.RECORD_START_S + testmode.RECORD_S / 2
     path = write(tmp_path / "testmode.txt", time[keep], currents[keep])
-    result = run_command(path, path)
+    result = run_command(path)
     assert result.returncode != 0 and result.stdout == ""
 
 
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "empty.txt"
     path.write_text("")
-    result = run_command(str(path), str(path))
+    result = run_command(str(path))
     assert result.returncode != 0 and result.stdout == ""
 
 
@@ -120,15 +130,16 @@ def test_constant_branch_fails(tmp_path):
     time, currents = branches([QUIET, QUIET, QUIET])
     currents[:, 1] = currents[0, 1]
     path = write(tmp_path / "control.txt", time, currents)
-    result = run_command(path, path)
+    result = run_command(path)
     assert result.returncode != 0 and result.stdout == ""
     assert "constant" in result.stderr
 
 
-def test_record_start_matches_the_bench():
-    deck = open(os.path.join(ROOT, "benches", "testmode.sp")).read()
-    start = re.search(r"^\.param record_start\s*=\s*([0-9.]+)n", deck, re.M)
+@pytest.mark.parametrize("bench", ["testmode", "testmode_900"])
+def test_records_match_the_bench(bench):
+    deck = open(os.path.join(ROOT, "benches", f"{bench}.sp")).read()
+    start = re.search(r"^\.param control_start\s*=\s*([0-9.]+)n", deck, re.M)
     stop = re.search(r"^tran \S+ ([0-9.]+)n ", deck, re.M)
     assert start and stop
-    assert float(start.group(1)) * 1e-9 == pytest.approx(testmode.RECORD_START_S, abs=1e-13)
-    assert (float(stop.group(1)) - float(start.group(1))) * 1e-9 == pytest.approx(testmode.RECORD_S, abs=5e-12)
+    assert float(start.group(1)) * 1e-9 == pytest.approx(testmode.CONTROL_START_S, abs=1e-13)
+    assert (float(stop.group(1)) - float(start.group(1))) * 1e-9 == pytest.approx(2 * testmode.RECORD_S, abs=5e-12)

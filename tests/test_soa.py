@@ -1,0 +1,95 @@
+# ==============================================================================
+#  test_soa.py  --  the kit's voltage flags on synthetic logs
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from potter_upmix import soa
+from potter_upmix.records import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def line(device, pair, volts, kind="nmos", colons=True):
+    separator = ":" if colons else " "
+    return (f"OSDI(debug) n.xdut.{device}.nsg13_lv_{kind}{separator} PSP103VA{separator} "
+            f"{pair}={volts} has exceeded {pair}_max=1.6")
+
+
+def log(op_lines, transient_lines):
+    return "\n".join(["Circuit: test", *op_lines, "Initial Transient Solution", *transient_lines, "No. of Data Rows : 100"])
+
+
+OP = [line("xbias.xmn2", "Vgs", 49.4459), line("xband.xpd1", "Vds", 2.9), line("xdetector.xg9n", "Vgd", -61.39)] * 30
+
+
+def test_flags_read_both_printed_forms():
+    found = soa.flags("\n".join([line("xbuffer.xm1", "Vds", 1.63), line("xssb_mixer.xm2", "Vgd", -1.637, colons=False)]))
+    assert found == [("xdut.xbuffer.xm1", "Vds", 1.63), ("xdut.xssb_mixer.xm2", "Vgd", -1.637)]
+
+
+def test_operating_point_share_is_skipped_and_a_real_overvoltage_kept():
+    transient = OP + [line("xbuffer_900.xm1", "Vds", 1.60 + step / 1e4) for step in range(500)]
+    run_flags = soa.flags(log([], transient))
+    over = soa.transient_flags(run_flags, len(OP))
+    assert set(over) == {"xdut.xbuffer_900.xm1"}
+    assert over["xdut.xbuffer_900.xm1"][0] == 500 - soa.MARGIN
+    assert over["xdut.xbuffer_900.xm1"][1] == pytest.approx(1.6499)
+
+
+def test_a_clean_transient_flags_nothing():
+    assert soa.transient_flags(soa.flags(log([], OP + OP[:5])), len(OP)) == {}
+
+
+def test_a_few_stray_flags_are_not_an_overvoltage():
+    transient = OP + [line("xcmfb.xm1", "Vgs", 2.99)] * 5 + [line("xband.xhe9", "Vgd", 2.8)] * (soa.REPEATS - 1)
+    assert soa.transient_flags(soa.flags(log([], transient)), len(OP) - soa.MARGIN) == {}
+
+
+def test_garbled_flag_fails():
+    with pytest.raises(RecordError):
+        soa.flags("OSDI(debug) n.xdut.xbuffer.xm1: Vds=1.7 has exceeded")
+
+
+def test_op_deck_replaces_the_one_control_block():
+    deck = "title\nR1 a 0 1\n.control\ntran 1p 1n\nwrdata x.txt v(a)\n.endc\n.end\n"
+    assert soa.op_deck(deck) == "title\nR1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(RecordError):
+        soa.op_deck("title\nR1 a 0 1\n.end\n")
+
+
+def run_command(*folders):
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    return subprocess.run([sys.executable, "-m", "potter_upmix.soa", *folders],
+                          cwd=ROOT, capture_output=True, text=True, env=environment)
+
+
+def test_missing_run_folder_fails(tmp_path):
+    result = run_command(str(tmp_path / "absent"))
+    assert result.returncode != 0 and "no such file" in result.stderr
+
+
+def test_run_without_the_kit_check_fails(tmp_path):
+    """A deck that prints no flag at its operating point did not have SWSOA on,
+    which must fail rather than pass."""
+    folder = tmp_path / "out" / "spec" / "chain" / "tt"
+    folder.mkdir(parents=True)
+    (tmp_path / "out" / "spice").mkdir()
+    (tmp_path / "out" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "run.sp").write_text("title\nV1 a 0 1\nR1 a 0 1\n.control\ntran 1n 10n\n.endc\n.end\n")
+    (folder / "run.log").write_text(log([], []))
+    result = run_command(str(folder))
+    assert result.returncode != 0 and "SWSOA" in result.stderr
+
+
+def test_unfinished_transient_fails(tmp_path):
+    folder = tmp_path / "out" / "spec" / "chain" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("title\n.control\ntran 1n 10n\n.endc\n.end\n")
+    (folder / "run.log").write_text("Circuit: test\n" + "\n".join(OP))
+    result = run_command(str(folder))
+    assert result.returncode != 0 and "did not run" in result.stderr
