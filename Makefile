@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/upmix.toml
 
-.PHONY: all setup gmid gmid-check test chain model signoff plots layout layout-concurrent extracted headroom crossed mismatch mismatch-record clean
+.PHONY: all setup gmid gmid-check test chain model signoff plots layout layout-concurrent extracted headroom crossed soa mismatch mismatch-record clean
 
 all: gmid-check test
 
@@ -74,7 +74,7 @@ signoff: extracted
 # ------------------------------------------------------------------------------
 #  Runs beyond CI, recorded in doc/
 # ------------------------------------------------------------------------------
-CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs
+CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs,ff_cold_wcs_lo8
 CROSSED_BENCHES := ringdown detector cmfb core chain ripple screen \
                    ringdown_900 detector_900 cmfb_900 chain_900 ripple_900 screen_900 band_settle
 JOBS            ?= 8
@@ -86,7 +86,19 @@ headroom: extracted
 crossed: extracted
 	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 8 --out build/crossed
 
+# Both bands at the crossing with the largest drain swing and the top LO
+# level, with the kit's 1.6 V check on. Fails if any device is flagged
+# through the transient, and prints every block's largest pair voltage.
+SOA_RUNS := build/soa/spec/chain/ff_cold_wcs_lo8 build/soa/spec/chain_900/ff_cold_wcs_lo8
+
+soa: extracted
+	$(SIGNOFF) sim signoff/crossed/soa.toml chain chain_900 --corner ff_cold_wcs_lo8 --samples 0 -j 2 --out build/soa; \
+	    status=$$?; $(PYTHON) -m potter_upmix.soa $(SOA_RUNS) && exit $$status
+
 # One record a band. A failed run is written into its record, never dropped.
+# PREVIOUS may name an earlier record of the same bench to compare with,
+# e.g. PREVIOUS=build/mismatch/previous.rst after
+# git show d266673:doc/mismatch.rst > build/mismatch/previous.rst.
 mismatch: extracted
 	$(MAKE) --no-print-directory mismatch-record BENCH=chain RECORD=doc/mismatch.rst
 	$(MAKE) --no-print-directory mismatch-record BENCH=chain_900 RECORD=doc/mismatch_900.rst
@@ -96,7 +108,7 @@ mismatch-record:
 	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')" > build/mismatch/$(BENCH).log
 	@echo '$$ $(call MISMATCH_SIM,$(BENCH))' >> build/mismatch/$(BENCH).log
 	-$(call MISMATCH_SIM,$(BENCH)) >> build/mismatch/$(BENCH).log 2>&1; echo $$? > build/mismatch/$(BENCH).status
-	$(PYTHON) -m potter_upmix.mismatch build/mismatch/$(BENCH) build/mismatch/$(BENCH).log $$(cat build/mismatch/$(BENCH).status) $(RECORD) $(BENCH)
+	$(PYTHON) -m potter_upmix.mismatch build/mismatch/$(BENCH) build/mismatch/$(BENCH).log $$(cat build/mismatch/$(BENCH).status) $(RECORD) $(BENCH) $(PREVIOUS)
 
 # RUN is the spec folder of one signoff run and LABEL names that run in every
 # title, e.g. make plots RUN=build/signoff/upmix/spec LABEL="CI run of commit e73dd6c".

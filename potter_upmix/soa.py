@@ -1,7 +1,8 @@
 # ==============================================================================
 #  soa.py  --  devices that the kit's voltage check flags in a transient
 # ==============================================================================
-"""Judge the kit's own 1.6 V check over the transient of signoff runs.
+"""Judge the kit's own 1.6 V check over the transient of signoff runs, and
+give the largest terminal-pair voltage of every block.
 
     python3 -m potter_upmix.soa RUN_FOLDER [RUN_FOLDER ...]
 
@@ -13,13 +14,21 @@ analysis replaced by ``op``, and as many lines as that run prints, and
 MARGIN more, are skipped at the head of the transient's log. A device that
 is flagged at least REPEATS times after that is over the bound in the
 transient, because a real over-voltage is flagged at every time step.
+
+The deck is then run once more with every node saved, and each lv MOS of the
+top is found in the flattened netlist (the deck and its cells.spice), so the
+largest voltage across any two of its terminals over the record is read per
+block. That table is printed, and judges nothing.
 """
 
 import collections
+import itertools
 import os
 import re
 import subprocess
 import sys
+
+import numpy as np
 
 from potter_upmix.records import RecordError
 
@@ -28,6 +37,9 @@ REPEATS = 10
 FLAG = re.compile(r"^OSDI\(debug\) n\.(\S+?)\.nsg13_lv_[np]mos:?\s+PSP103VA:?\s+"
                   r"(V[a-z]{2})=(\S+) has exceeded V[a-z]{2}_max=(\S+)\s*$")
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+TRAN = re.compile(r"^tran\s.*$", re.IGNORECASE | re.MULTILINE)
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TOP = "xdut"
 
 
 def flags(text):
@@ -50,9 +62,156 @@ def flags(text):
 
 def op_deck(deck):
     """The deck with its control block replaced by one operating point."""
+    return control_deck(deck, "op")
+
+
+def saved_deck(deck):
+    """The deck with its transient alone and every node saved to soa.raw."""
+    block = CONTROL.findall(deck)
+    transients = TRAN.findall(block[0]) if len(block) == 1 else []
+    if len(transients) != 1:
+        raise RecordError("the deck's control block does not hold exactly one tran")
+    return control_deck(deck, f"{transients[0]}\nwrite soa.raw")
+
+
+# ------------------------------------------------------------------------------
+#  Netlist
+# ------------------------------------------------------------------------------
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance(line):
+    """Name, nodes and subcircuit of an X line."""
+    fields = [field for field in line.split() if "=" not in field]
+    return fields[0].lower(), [node.lower() for node in fields[1:-1]], fields[-1].lower()
+
+
+def subcircuits(text):
+    """Subcircuit name to (ports, instances), and the top level's instances."""
+    found, top, current = {}, [], None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = (words[1].lower(), [port.lower() for port in words[2:] if "=" not in port], [])
+            found.setdefault(current[0], current[1:])
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x"):
+            (current[2] if current else top).append(instance(line))
+    return found, top
+
+
+def devices(text):
+    """Every lv MOS under the top instance: (block, device, (d, g, s, b))."""
+    found, top = subcircuits(text)
+    tops = [entry for entry in top if entry[0] == TOP]
+    if len(tops) != 1 or tops[0][2] not in found:
+        raise RecordError(f"the deck does not instantiate its top as {TOP}")
+    result = []
+
+    def walk(subckt, nets, path, block):
+        ports, instances = found[subckt]
+        for name, nodes, child in instances:
+            mapped = [nets.get(node, node if node == "0" else f"{path}.{node}") for node in nodes]
+            if child in MOS:
+                if len(mapped) != 4:
+                    raise RecordError(f"{path}.{name}: {len(mapped)} terminals")
+                result.append((block or "top", f"{path}.{name}", tuple(mapped)))
+            elif child in found:
+                child_ports = found[child][0]
+                if len(child_ports) != len(mapped):
+                    raise RecordError(f"{path}.{name}: {len(mapped)} nodes against {len(child_ports)} ports of {child}")
+                walk(child, dict(zip(child_ports, mapped)), f"{path}.{name}", block or name)
+
+    name, nodes, subckt = tops[0]
+    if len(found[subckt][0]) != len(nodes):
+        raise RecordError(f"{TOP}: {len(nodes)} nodes against {len(found[subckt][0])} ports")
+    walk(subckt, dict(zip(found[subckt][0], nodes)), TOP, None)
+    if not result:
+        raise RecordError("no lv MOS under the top")
+    return result
+
+
+# ------------------------------------------------------------------------------
+#  Waveforms
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Node voltages of an ngspice binary rawfile of real data, keyed by node."""
+    try:
+        with open(path, "rb") as handle:
+            content = handle.read()
+    except OSError:
+        raise RecordError(f"{path}: no such file") from None
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise RecordError(f"{path}: not a binary rawfile")
+    header = content[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RecordError(f"{path}: no variable or point count") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise RecordError(f"{path}: the data is not real")
+    names = [line.split()[1].lower() for line in header[header.index("Variables:") + 1:] if line.strip()]
+    data = content[marker + len(b"Binary:\n"):]
+    if len(names) != count or len(data) != 8 * count * points or points < 2:
+        raise RecordError(f"{path}: {len(names)} names and {len(data)} bytes for {count} variables of {points} points")
+    values = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    nodes = {name[2:-1]: values[:, column] for column, name in enumerate(names)
+             if name.startswith("v(") and name.endswith(")")}
+    nodes["0"] = np.zeros(points)
+    return nodes
+
+
+def block_maxima(nodes, mos):
+    """Largest terminal-pair voltage of each block, with its device and pair."""
+    maxima = {}
+    for block, device, terminals in mos:
+        missing = [node for node in terminals if node not in nodes]
+        if missing:
+            raise RecordError(f"{device}: node {missing[0]} is not in the rawfile")
+        for (one, a), (two, b) in itertools.combinations(zip("dgsb", terminals), 2):
+            if a == b:
+                continue
+            value = float(np.max(np.abs(nodes[a] - nodes[b])))
+            if value > maxima.get(block, (-1.0,))[0]:
+                maxima[block] = (value, device, f"v{one}{two}")
+    return maxima
+
+
+def run_saved(folder, deck):
+    """Run the deck with every node saved and return its rawfile's nodes."""
+    with open(os.path.join(folder, "soa.sp"), "w") as handle:
+        handle.write(saved_deck(deck))
+    result = run_ngspice(folder, "soa.sp")
+    if result.returncode != 0 or "No. of Data Rows" not in result.stdout:
+        raise RecordError(f"{folder}/soa.sp: ngspice exited {result.returncode} or ran no transient")
+    return read_raw(os.path.join(folder, "soa.raw"))
+
+
+
+
+def control_deck(deck, body):
+    """The deck with its control block replaced by body."""
     if len(CONTROL.findall(deck)) != 1:
         raise RecordError("the deck does not hold exactly one .control block")
-    return CONTROL.sub(".control\nop\n.endc", deck)
+    return CONTROL.sub(lambda match: f".control\n{body}\n.endc", deck)
 
 
 def transient_flags(run_flags, op_count):
@@ -66,6 +225,15 @@ def transient_flags(run_flags, op_count):
     return {device: (count, largest[device]) for device, count in counts.items() if count >= REPEATS}
 
 
+def run_ngspice(folder, deck):
+    # signoff keeps the kit's .spiceinit at OUT/spice beside OUT/spec/BENCH/CORNER
+    init = os.path.normpath(os.path.join(folder, "..", "..", "..", "spice"))
+    if not os.path.isfile(os.path.join(init, ".spiceinit")):
+        raise RecordError(f"{init}: no .spiceinit, so the kit's models cannot load")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=init)
+    return subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=environment)
+
+
 def op_count(folder):
     """Flags printed by the folder's deck with only an operating point."""
     deck_path = os.path.join(folder, "run.sp")
@@ -76,12 +244,7 @@ def op_count(folder):
     op_path = os.path.join(folder, "op.sp")
     with open(op_path, "w") as handle:
         handle.write(deck)
-    # signoff keeps the kit's .spiceinit at OUT/spice beside OUT/spec/BENCH/CORNER
-    init = os.path.normpath(os.path.join(folder, "..", "..", "..", "spice"))
-    if not os.path.isfile(os.path.join(init, ".spiceinit")):
-        raise RecordError(f"{init}: no .spiceinit, so the kit's models cannot load")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=init)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    result = run_ngspice(folder, "op.sp")
     if result.returncode != 0:
         raise RecordError(f"{op_path}: ngspice exited {result.returncode}")
     count = len(flags(result.stdout + result.stderr))
@@ -102,7 +265,12 @@ def judge(folder):
     run_flags = flags(text)
     if len(run_flags) < count:
         raise RecordError(f"{log_path}: {len(run_flags)} flags, fewer than the operating point's {count}")
-    return count, len(run_flags), transient_flags(run_flags, count)
+    with open(os.path.join(folder, "run.sp")) as handle:
+        deck = handle.read()
+    with open(os.path.join(folder, "cells.spice")) as handle:
+        mos = devices(deck + "\n" + handle.read())
+    maxima = block_maxima(run_saved(folder, deck), mos)
+    return count, len(run_flags), transient_flags(run_flags, count), maxima
 
 
 def main(argv):
@@ -112,7 +280,7 @@ def main(argv):
     failed = False
     for folder in argv[1:]:
         try:
-            count, total, over = judge(folder)
+            count, total, over, maxima = judge(folder)
         except RecordError as error:
             print(f"soa: {folder}: {error}", file=sys.stderr)
             return 1
@@ -123,6 +291,9 @@ def main(argv):
             failed = True
         else:
             print("  no device flagged in the transient")
+        print("  largest terminal-pair voltage of each block over the record:")
+        for block, (volts, device, pair) in sorted(maxima.items(), key=lambda item: -item[1][0]):
+            print(f"    {block:<16} {volts:6.3f} V  {device} {pair}")
     return 1 if failed else 0
 
 

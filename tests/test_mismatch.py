@@ -120,3 +120,58 @@ def test_missing_run_folder_fails(tmp_path):
     assert result.returncode == 1
     assert "no such folder" in result.stderr
     assert not target.exists()
+
+
+# ------------------------------------------------------------------------------
+#  Against an earlier record
+# ------------------------------------------------------------------------------
+
+def earlier(root, lsb_moves):
+    """An earlier record of the same samples, each lsb lower by its move."""
+    for name, move in lsb_moves.items():
+        make_sample(root / "before", name, dict(FIGURES, lsb_dbc=FIGURES["lsb_dbc"] - move))
+    result, target = run(root / "before")
+    assert result.returncode == 0, result.stderr
+    return target
+
+
+@pytest.mark.parametrize("moves", [{"tt_sample_1": 1.5, "tt_sample_2": -0.25}, {"tt_sample_1": -0.25, "tt_sample_2": 1.5}])
+def test_moves_against_an_earlier_record_in_both_orders(tmp_path, moves):
+    previous = earlier(tmp_path, moves)
+    make_sample(tmp_path, "tt_sample_1")
+    make_sample(tmp_path, "tt_sample_2")
+    make_sample(tmp_path, "tt_sample_3")
+    result, target = run(tmp_path, bench=("chain", str(previous)))
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert "in the record of commit 1234abc" in text
+    for name, move in moves.items():
+        assert f"   tt, {name[-1]}, +0.00, {move:+.2f}, +0.00, +0.00, +0.00" in text
+    assert "   lsb_dbc, +1.50, -51.25, -51.50" in text
+    assert "2 samples are in both records and 0 of the earlier ones are not compared." in text
+
+
+def test_earlier_record_without_a_table_fails(tmp_path):
+    make_sample(tmp_path, "tt_sample_1")
+    (tmp_path / "old.rst").write_text("a record\n")
+    result, target = run(tmp_path, bench=("chain", str(tmp_path / "old.rst")))
+    assert result.returncode != 0 and "no table" in result.stderr
+
+
+def test_garbled_earlier_row_fails(tmp_path):
+    previous = earlier(tmp_path, {"tt_sample_1": 1.0})
+    previous.write_text(previous.read_text().replace("   tt, 1, -3.25", "   tt, 1, -3..25"))
+    make_sample(tmp_path, "tt_sample_1")
+    result, _ = run(tmp_path, bench=("chain", str(previous)))
+    assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+def test_missing_earlier_record_fails(tmp_path):
+    make_sample(tmp_path, "tt_sample_1")
+    result, _ = run(tmp_path, bench=("chain", str(tmp_path / "absent.rst")))
+    assert result.returncode != 0 and "no such file" in result.stderr
+
+
+def test_the_committed_record_reads():
+    names, samples = mismatch.read_record(open(os.path.join(ROOT, "doc", "mismatch.rst")).read())
+    assert names[:2] == ["pout_dbm", "lsb_dbc"] and len(samples) == 60

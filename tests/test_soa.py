@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from potter_upmix import soa
@@ -93,3 +94,72 @@ def test_unfinished_transient_fails(tmp_path):
     (folder / "run.log").write_text("Circuit: test\n" + "\n".join(OP))
     result = run_command(str(folder))
     assert result.returncode != 0 and "did not run" in result.stderr
+
+
+NETLIST = """title
+.subckt blk IN OUT VDD VSS
+XM1 OUT IN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XM2 OUT mid VDD VDD sg13_lv_pmos
++ w=4u l=0.13u
+R1 mid VSS 1k ; not a MOS
+.ends blk
+.subckt top A B VDD VSS
+Xone A inner VDD VSS blk
+Xtwo inner B VDD VSS blk
+.ends top
+Xdut a b vdd 0 top
+"""
+
+
+def test_netlist_is_flattened_to_every_mos_and_its_nets():
+    found = soa.devices(NETLIST)
+    assert found == [
+        ("xone", "xdut.xone.xm1", ("xdut.inner", "a", "0", "0")),
+        ("xone", "xdut.xone.xm2", ("xdut.inner", "xdut.xone.mid", "vdd", "vdd")),
+        ("xtwo", "xdut.xtwo.xm1", ("b", "xdut.inner", "0", "0")),
+        ("xtwo", "xdut.xtwo.xm2", ("b", "xdut.xtwo.mid", "vdd", "vdd")),
+    ]
+
+
+def test_netlist_without_its_top_fails():
+    with pytest.raises(RecordError):
+        soa.devices(NETLIST.replace("Xdut", "Xother"))
+
+
+def raw(path, names, values, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(values)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\nBinary:\n").encode())
+        handle.write(np.array(values, dtype="<f8").tobytes())
+    return str(path)
+
+
+def test_block_maxima_from_a_rawfile_in_both_orders(tmp_path):
+    time = np.linspace(0, 1e-9, 50)
+    swing = np.sin(2 * np.pi * 2e9 * time)
+    columns = {"time": time, "v(a)": 0.6 + 0.1 * swing, "v(b)": 1.0 + 0.55 * swing, "v(vdd)": np.full(50, 1.32),
+               "v(xdut.inner)": 0.9 + 0.2 * swing, "v(xdut.xone.mid)": np.full(50, 0.3), "v(xdut.xtwo.mid)": np.full(50, 1.2)}
+    for order in (list(columns), ["time"] + list(columns)[:0:-1]):
+        nodes = soa.read_raw(raw(tmp_path / "a.raw", order, np.array([columns[name] for name in order]).T))
+        maxima = soa.block_maxima(nodes, soa.devices(NETLIST))
+        assert maxima["xtwo"][0] == pytest.approx(1.55, abs=2e-3)
+        assert maxima["xtwo"][1:] in (("xdut.xtwo.xm1", "vds"), ("xdut.xtwo.xm1", "vdb"))
+        assert maxima["xone"][0] == pytest.approx(1.1, abs=2e-3)
+
+
+def test_truncated_or_complex_rawfile_fails(tmp_path):
+    path = raw(tmp_path / "a.raw", ["time", "v(a)"], [[0, 1], [1, 2], [2, 3]])
+    content = open(path, "rb").read()
+    open(path, "wb").write(content[:-4])
+    with pytest.raises(RecordError):
+        soa.read_raw(path)
+    with pytest.raises(RecordError):
+        soa.read_raw(raw(tmp_path / "b.raw", ["time", "v(a)"], [[0, 1], [1, 2]], flags="complex"))
+
+
+def test_missing_node_in_the_rawfile_fails(tmp_path):
+    nodes = soa.read_raw(raw(tmp_path / "a.raw", ["time", "v(a)"], [[0, 1], [1, 2]]))
+    with pytest.raises(RecordError):
+        soa.block_maxima(nodes, soa.devices(NETLIST))
