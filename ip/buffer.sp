@@ -14,10 +14,14 @@ XRB    IB_BUF IN         VSS          rppd         w=1u    l=19u           ; 5 k
 * ------------------------------------------------------------------------------
 *  Output stage
 * ------------------------------------------------------------------------------
+* The drain idles at VDD less the choke's drop and swings above VDD, and it
+* peaks highest at ff, 1.32 V, -40 C with slow passives and the top LO level.
+* The choke is sized for its drop and XCO for a drain swing close to the
+* output's, which keep every terminal pair of XM1 under 1.55 V there.
 XM1    drain  IN     VSS    VSS   sg13_lv_nmos w=200u  l=0.13u ng=50  ; 17 mA at tt, gm/ID 6 at 85 uA/um, wide because gm follows W here
-XLC    VDD    drain  VSS          coil         l=6n    f0=1818e6      ; choke, 0.3 V drop at 17 mA
-XCT    drain  VSS                 cap_cmim     w=22u   l=22u          ; tunes the choke to 1818 MHz
-XCO    drain  RF_OUT              cap_cmim     w=50u   l=50u          ; 3.75 pF, 23 ohm at 1818 MHz
+XLC    VDD    drain  VSS          coil         l=8n    f0=1818e6      ; choke, 23 ohm and 0.39 V drop at 17 mA
+XCT    drain  VSS                 cap_cmim     w=15.2u l=15.2u        ; 0.35 pF, zero drain phase at 1818 MHz at tt
+XCO    drain  RF_OUT              cap_cmim     w=72u   l=72u          ; 7.8 pF, 11 ohm at 1818 MHz, under the 8 pF cmim limit
 Cwire_out drain VSS 20f                                               ; est. wire
 
 * ------------------------------------------------------------------------------
