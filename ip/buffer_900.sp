@@ -14,6 +14,13 @@
 *
 * Every tank element returns to VDD, so the tank's circulating current stays
 * off the supply and does not reach RF_OUT through the idle buffer's choke.
+*
+* The kit bounds every terminal pair of XM1 at 1.6 V, and its drain peak is
+* highest at ff, 1.32 V, -40 C with slow passives. XCO leaves 18 ohm in
+* series with the load, so the drain swings little more than RF_OUT. A 3.75 pF
+* XCO left 48 ohm and 1.4 times the output's swing. XLC drops 0.35 V at
+* 23 mA, and more at the fast corners, which draw more current. The drain
+* tank then resonates near 650 MHz, below the band, which costs under 1 dB.
 
 .subckt buffer_900 IN RF_OUT IB_BUF IT_BUF VDD VSS
 
@@ -27,11 +34,11 @@ XRB    IB_BUF IN         VSS          rppd         w=1u    l=19u          ; 5 ko
 *  Output stage
 * ------------------------------------------------------------------------------
 XM1    drain  IN     VSS    VSS   sg13_lv_nmos w=200u  l=0.13u ng=50  ; 23 mA at tt, gm/ID 6, no wider so the F9 divider keeps its gate swing
-XLC    VDD    drain  VSS          coil         l=6n    f0=882e6       ; choke, 33 ohm at 882 MHz, 0.19 V drop at 23 mA
+XLC    VDD    drain  VSS          coil         l=11n   f0=882e6       ; choke, 61 ohm at 882 MHz, 0.35 V drop at 23 mA
 XCT    drain  VDD                 cap_cmim     w=7u    l=7u           ; tuning trim
 XLT    drain  trap   VSS          coil         l=3n    f0=1764e6      ; trap, 8 ohm at 1764 MHz
 XCTR   trap   VDD                 cap_cmim     w=42.5u l=42.5u        ; 2.7 pF, series resonance at 1764 MHz, 3.6 pF at 882 MHz
-XCO    drain  RF_OUT              cap_cmim     w=50u   l=50u          ; 3.75 pF, 48 ohm at 882 MHz
+XCO    drain  RF_OUT              cap_cmim     w=81.6u l=81.6u        ; 10 pF, 18 ohm at 882 MHz
 Cwire_out drain VSS 20f                                               ; est. wire
 
 * ------------------------------------------------------------------------------
