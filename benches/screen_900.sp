@@ -1,13 +1,15 @@
-screen_900 -- gain screen of the 882 MHz band at a baseband 13 dB below the rated level
+screen_900 -- gain screen of the 882 MHz band at a baseband 11.6 dB below the rated level
 * ==============================================================================
 *  screen_900.sp  --  882 MHz output and detector current at the screen level
 * ==============================================================================
-* The tester applies a baseband 11 dB below the rated 0.5 Vpp (0.141 Vpp),
-* 2 dB above the 1818 MHz band's, because the 882 MHz output spans about
-* 9 dB over the crossed corners with its lowest at ss_hot. Every corner then
-* lands at least 1 dB inside the detector's -18 to -4 dBm range.
+* The tester applies a baseband 11.6 dB below the rated 0.5 Vpp (0.131 Vpp),
+* 1.4 dB above the 1818 MHz band's, because the 882 MHz output spans about
+* 8 dB over the locked corners with its lowest at ss_hot. The level sits
+* midway between ff_cold at the top of the -18 to -8 dBm range and ss_hot
+* 1 dB inside the wide range's bottom, and every crossed corner lands at
+* least 1 dB inside the detector's -18 to -4 dBm range.
 
-.param bb_amplitude = 0.03523
+.param bb_amplitude = 0.03275
 .param lo_amplitude = 0.3
 .param band_select  = 1
 .include $ROOT/ip/upmix.sp
