@@ -20,7 +20,7 @@
 * series with the load, so the drain swings little more than RF_OUT. A 3.75 pF
 * XCO left 48 ohm and 1.4 times the output's swing. XLC drops 0.35 V at
 * 23 mA, and more at the fast corners, which draw more current. The drain
-* tank then resonates near 650 MHz, below the band, which costs under 1 dB.
+* tank then resonates near 650 MHz, below the band, which costs about 1 dB.
 
 .subckt buffer_900 IN RF_OUT IB_BUF IT_BUF VDD VSS
 
