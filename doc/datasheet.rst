@@ -279,7 +279,7 @@ what ATEST carries for each select pin. At most one TSEL pin may be high.
 The gain screen selects DET and drives the baseband at 0.112 Vpp
 differential, 13 dB below the rated 0.5 Vpp, so that the output of every
 good part lies inside the detector's range of -18 to -8 dBm. The 882 MHz
-band is screened at 0.141 Vpp, 11 dB below the rated level, because its
+band is screened at 0.131 Vpp, 11.6 dB below the rated level, because its
 output is lowest at ss_hot. The detector is also calibrated from -18 to
 -4 dBm, and each band's screen level must lie at least 1 dB inside that
 range at every corner, the crossed ones included. Each output has its own

@@ -16,9 +16,9 @@
 * off the supply and does not reach RF_OUT through the idle buffer's choke.
 *
 * The kit bounds every terminal pair of XM1 at 1.6 V, and its drain peak is
-* highest at ff, 1.32 V, -40 C with slow passives. XCO leaves 18 ohm in
-* series with the load, so the drain swings little more than RF_OUT. A 3.75 pF
-* XCO left 48 ohm and 1.4 times the output's swing. XLC drops 0.35 V at
+* highest at ff, 1.32 V, -40 C with slow passives. XCO1 and XCO2 leave
+* 18 ohm in series with the load, so the drain swings little more than
+* RF_OUT. A 3.75 pF capacitor left 48 ohm and 1.4 times the output's swing. XLC drops 0.35 V at
 * 23 mA, and more at the fast corners, which draw more current. The drain
 * tank then resonates near 650 MHz, below the band, which costs about 1 dB.
 
@@ -38,7 +38,8 @@ XLC    VDD    drain  VSS          coil         l=11n   f0=882e6       ; choke, 6
 XCT    drain  VDD                 cap_cmim     w=7u    l=7u           ; tuning trim
 XLT    drain  trap   VSS          coil         l=3n    f0=1764e6      ; trap, 8 ohm at 1764 MHz
 XCTR   trap   VDD                 cap_cmim     w=42.5u l=42.5u        ; 2.7 pF, series resonance at 1764 MHz, 3.6 pF at 882 MHz
-XCO    drain  RF_OUT              cap_cmim     w=81.6u l=81.6u        ; 10 pF, 18 ohm at 882 MHz
+XCO1   drain  RF_OUT              cap_cmim     w=57.7u l=57.7u        ; 5 pF, the pair 18 ohm at 882 MHz
+XCO2   drain  RF_OUT              cap_cmim     w=57.7u l=57.7u        ; a pair, because the kit's cmim PCell stops at 8 pF
 Cwire_out drain VSS 20f                                               ; est. wire
 
 * ------------------------------------------------------------------------------
