@@ -48,7 +48,7 @@ Xvi_converter IFI_P IFI_N IFQ_P IFQ_N SI_P SI_N SQ_P SQ_N IB_VI VDD VDD VSS vi_c
 Xssb_mixer    SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_P LO2Q_N E F VDD VDD VSS ssb_mixer
 Xdse          E F CMC_LOAD BUF_IN IB_DSE VDD VDD VDD VSS dse
 Xcmfb         E F CMC_DRIVE IB_CM VDD VDD VSS cmfb
-Xssb_idle     SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_N LO2Q_P VDD VDD VSS VDD VSS ssb_mixer
+Xssb_idle     SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_N LO2Q_P VSS VSS VSS VDD VSS ssb_mixer
 Cwire_e       E         VSS      10f
 Cwire_f       F         VSS      10f
 Cwire_bufin   BUF_IN    VSS      10f

@@ -45,9 +45,9 @@ Rlo2qn     lo2qn_s   LO2Q_N   50
 *  Second stage, 882 MHz band selected
 * ------------------------------------------------------------------------------
 * The 1818 MHz modulator sits idle on the same transconductor drains, its
-* LO2 gate bias at VSS and its E and F held at VDD, as band holds them.
+* LO2 gate bias at VSS and its E and F held at VSS, as band holds them.
 Xvi_converter IFI_P IFI_N IFQ_P IFQ_N SI_P SI_N SQ_P SQ_N IB_VI VDD VDD VSS vi_converter
-Xssb_idle     SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_P LO2Q_N VDD VDD VSS VDD VSS ssb_mixer
+Xssb_idle     SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_P LO2Q_N VSS VSS VSS VDD VSS ssb_mixer
 Xssb_mixer_900 SI_P SI_N SQ_P SQ_N LO2I_P LO2I_N LO2Q_N LO2Q_P E9 F9 VDD VDD VSS ssb_mixer
 Xdse_900      E9 F9 CMC_LOAD BUF_IN IB_DSE VDD VDD VDD VSS dse_900
 Xcmfb_900     E9 F9 CMC_DRIVE IB_CM VDD VDD VSS cmfb

@@ -71,17 +71,19 @@ XPC9    IB_CM9   EN_1818  VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XPB9    IB_BUF9  EN_1818  VSS      VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
-*  Idle tank and loop held at VDD
+*  Idle tank held at VSS, idle loop at VDD
 * ------------------------------------------------------------------------------
-* With its quads off and its loads' gates at VDD an idle tank carries no
-* current, and these devices hold it at VDD rather than leave it to leakage.
-* The quads' drains then sit above their sources, so no LO2 swing can make
-* them conduct backwards.
-XHE1    E        EN_1818  VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XHF1    F        EN_1818  VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+* The idle quads' gate bias is at VSS, and at 0.8 Vpp LO their gates swing
+* about 0.32 V below it. A tank held at VDD put 1.64 V gate to drain at 1.32 V,
+* over the kit's 1.6 V bound. Held at VSS, the idle quads see their drains
+* below their sources and conduct backwards a little at the LO peaks when
+* hot and fast, which moved the selected band's output by 0.05 dB at most.
+* CMC at VDD keeps the idle tank's PMOS loads off.
+XHE1    E        EN_900   VSS      VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+XHF1    F        EN_900   VSS      VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
 XHC1    CMC      EN_1818  VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XHE9    E9       EN_900   VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
-XHF9    F9       EN_900   VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XHE9    E9       EN_1818  VSS      VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+XHF9    F9       EN_1818  VSS      VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
 XHC9    CMC9     EN_900   VDD      VDD   sg13_lv_pmos  w=2u    l=0.13u  ng=1
 
 .ends band
