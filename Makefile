@@ -77,14 +77,14 @@ signoff: extracted
 CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs,ff_cold_wcs_lo8
 CROSSED_BENCHES := ringdown detector cmfb core chain ripple screen \
                    ringdown_900 detector_900 cmfb_900 chain_900 ripple_900 screen_900 band_settle
-JOBS            ?= 8
+JOBS            ?= $(shell nproc)
 MISMATCH_SIM     = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt,ss_hot --samples 30 -j $(JOBS) --out build/mismatch/$(1)
 
 headroom: extracted
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold,ss_hot --schematic -j 2 --out build/headroom
 
 crossed: extracted
-	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 8 --out build/crossed
+	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed
 
 # Both bands at the crossing with the largest drain swing and the top LO
 # level, with the kit's 1.6 V check on. Fails if any device is flagged

@@ -461,3 +461,55 @@ matched, the patches did not apply, and a whole CI run ended in SIGNOFF FAIL
 on the faults check alone while every row was met. Both patches were made
 again from the final top. A fault patch must be remade whenever a line near
 its hunk changes.
+
+1.42 Output devices over the kit's 1.6 V bound
+----------------------------------------------
+
+Each buffer's drain sits at VDD less its choke's drop and swings above VDD,
+and at 882 MHz the 3.75 pF coupling capacitor (48 ohm against the 50 ohm
+load) made the drain swing 1.4 times the output. The swing is largest at ff,
+1.32 V, -40 C with slow passives and the top LO level (0.8 Vpp per pin),
+where the chain read 1.630 V drain to source on the 1818 MHz output device
+and 1.790 V on the 882 MHz one, and the kit's check flagged both. A larger
+coupling capacitor alone left the drain DC where it was (about 1.59 and
+1.69 V), a larger choke alone took the 1818 MHz device only to 1.54 V, and
+10 or 15 pF with an 8 nH choke took the 882 MHz one to 1.61 V. Retuning the
+882 MHz trap gave 1.57 V but cost 2.4 dB of its rejection at 1764 MHz, and
+a 12 nH choke (1.45 V) left the 882 MHz drain 0.28 V at its trough at
+ss_cold. Both stages now have a larger coupling capacitor (7.8 pF at
+1818 MHz, two 5 pF at 882 MHz) and a larger choke (8 and 11 nH), whose
+series resistance drops 0.4 V of drain DC at the current that the fast
+corners draw. The output devices then peak at 1.50 V at that crossing. The
+882 MHz drain tank now resonates near 650 MHz and its second harmonic rose
+2 to 5 dB (-32.2 dBc at worst), which still leaves the function margin
+32 dB.
+
+1.43 Idle quads over the kit's 1.6 V bound
+------------------------------------------
+
+The idle modulator's gate bias is pulled to VSS and its tank was held at
+VDD, so at 0.8 Vpp LO per pin its gates swung 0.32 V below VSS and gate to
+drain reached 1.637 V at ff, 1.32 V. A tank held one NMOS follower below VDD
+kept the quads near 1.1 V, but a follower needs a sink larger than the idle
+negative-resistance device's leakage (14 uA at ff, 105 C), or the level
+drifts up to VDD, as two smaller sinks did. That costs 16 to 56 uA an idle
+tank. The idle tank is now held at VSS by two small NMOS devices. Its quads
+then conduct backwards a little at the LO peaks, which moved the selected
+band's output by 0.05 dB or less at ff, 105 C and 0.8 Vpp, and they peak
+at 1.05 V.
+
+1.44 CI outran its time-outs on two cores
+-----------------------------------------
+
+``.ci/run`` started ``-j 8`` for the IP's configuration and a niced ``-j 4`` for
+the core's, whatever the machine. Pinned to two cores, twelve simulations
+shared them, a niced core run at ss_hot did not finish within its 30-minute
+time-out, and the run ended in SIGNOFF FAIL after 111 minutes. The job count
+is now taken from nproc and the configurations run one after the other.
+
+1.45 882 MHz screen level above the detector's range at ff_cold
+---------------------------------------------------------------
+
+With the new 882 MHz output stage the screen baseband of 0.141 Vpp gave
+-7.89 dBm at ff_cold, above the -8 dBm end of the locked range. The band is
+now screened at 0.131 Vpp.

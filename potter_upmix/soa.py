@@ -227,7 +227,7 @@ def transient_flags(run_flags, op_count):
 
 def run_ngspice(folder, deck):
     # signoff keeps the kit's .spiceinit at OUT/spice beside OUT/spec/BENCH/CORNER
-    init = os.path.normpath(os.path.join(folder, "..", "..", "..", "spice"))
+    init = os.path.abspath(os.path.join(folder, "..", "..", "..", "spice"))
     if not os.path.isfile(os.path.join(init, ".spiceinit")):
         raise RecordError(f"{init}: no .spiceinit, so the kit's models cannot load")
     environment = dict(os.environ, SPICE_USERINIT_DIR=init)

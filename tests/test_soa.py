@@ -84,7 +84,20 @@ def test_run_without_the_kit_check_fails(tmp_path):
     (folder / "run.sp").write_text("title\nV1 a 0 1\nR1 a 0 1\n.control\ntran 1n 10n\n.endc\n.end\n")
     (folder / "run.log").write_text(log([], []))
     result = run_command(str(folder))
-    assert result.returncode != 0 and "SWSOA" in result.stderr
+    assert result.returncode != 0 and "SWSOA" in result.stderr, result.stderr
+
+
+def test_kit_init_is_found_from_a_relative_folder(tmp_path, monkeypatch):
+    folder = tmp_path / "out" / "spec" / "chain" / "tt"
+    folder.mkdir(parents=True)
+    (tmp_path / "out" / "spice").mkdir()
+    (tmp_path / "out" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    seen = {}
+    monkeypatch.setattr(soa.subprocess, "run", lambda command, cwd, env, **_: seen.update(cwd=cwd, env=env))
+    monkeypatch.chdir(tmp_path)
+    soa.run_ngspice(os.path.join("out", "spec", "chain", "tt"), "op.sp")
+    init = seen["env"]["SPICE_USERINIT_DIR"]
+    assert os.path.isabs(init) and os.path.isfile(os.path.join(init, ".spiceinit"))
 
 
 def test_unfinished_transient_fails(tmp_path):
