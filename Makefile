@@ -74,7 +74,7 @@ signoff: extracted
 # ------------------------------------------------------------------------------
 #  Runs beyond CI, recorded in doc/
 # ------------------------------------------------------------------------------
-CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs,ff_cold_wcs_lo8
+CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs,ff_cold_wcs_lo8,tt_lo5
 CROSSED_BENCHES := ringdown detector cmfb core chain ripple screen \
                    ringdown_900 detector_900 cmfb_900 chain_900 ripple_900 screen_900 band_settle
 JOBS            ?= $(shell nproc)

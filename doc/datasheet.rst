@@ -64,11 +64,12 @@ by a quarter period.
      - Baseband Q
    * - LO1I_P, LO1I_N, LO1Q_P, LO1Q_N
      - input
-     - AC-coupled and biased on chip, 0.6 Vpp per pin
+     - AC-coupled and biased on chip, 0.5 to 0.8 Vpp per pin, 0.6 Vpp
+       typical
      - LO1, 450 MHz, quadrature
    * - LO2I_P, LO2I_N, LO2Q_P, LO2Q_N
      - input
-     - AC-coupled and biased on chip, 0.6 Vpp per pin
+     - as LO1
      - LO2, 1350 MHz, quadrature
    * - IREF
      - input
@@ -118,7 +119,9 @@ source impedance with real edges.
        peak per pin), 0.90 V common mode, 50 ohm per pin
    * - LO1
      - 450 MHz trapezoid, 0.3 V peak per pin around 0 V, 75 ps edges from
-       rail to rail (60 ps from 10 to 90 %), 50 ohm per pin
+       rail to rail (60 ps from 10 to 90 %), 50 ohm per pin. The voltage
+       bound is also checked at 0.4 V peak (0.8 Vpp), the top of the LO
+       range
    * - LO2
      - 1350 MHz, otherwise as LO1
    * - Reference

@@ -306,5 +306,56 @@ each.
        after it, except at the end of the detector, whose only later
        instance is test_mux. The enables of ssb_mixer, cmfb, dse and buffer
        feed existing resistors from EN_1818 or EN_900 instead of VDD.
-     - make mismatch record of the 1818 MHz chain against the earlier
-       30-seed record
+     - The 1818 MHz record of commit 5eaf44e compared sample by sample
+       with that of commit d266673 (``doc/mismatch.rst`` section 5, R27)
+
+5. Review of the built 882 MHz band
+===================================
+
+The built dual-band IP was read as netlists and run, with the kit's own
+voltage check switched on at the fast cold corner. The table names the fix
+and the run or row that covers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The output devices exceed the kit's 1.6 V bound on every terminal
+       pair: buffer_900's drain peaked at 1.71 V at ff_cold and 1.79 V at
+       ff, 1.32 V, -40 C with slow passives and 0.8 Vpp LO, the 1818 MHz
+       buffer's at 1.63 V there. At 0.8 Vpp LO the idle modulator's quads
+       reached 1.64 V gate to drain.
+     - Serious
+     - Each buffer has a larger coupling capacitor and a larger choke,
+       whose drop lowers the drain DC where the stage draws most (failure
+       note 1.42). The idle tank is held at VSS instead of VDD (note 1.43).
+       Every device peaks at 1.584 V or less at that crossing, and the
+       output devices at 1.50 V.
+     - device_voltage and device_voltage_900 rows at every corner;
+       ``make soa`` with the kit's check on (README section 1.7); the
+       crossing with 0.8 Vpp LO in ``make crossed``
+   * - R34
+     - CI fails on a machine with 2 cores: fixed job counts put twelve
+       simulations on two cores and a core run outran its time-out.
+     - Serious
+     - Job counts come from nproc and the configurations run one after
+       the other. The test-mode records share one transient, the core
+       and loop benches use the breakpoint-free LO and every transient
+       solves with KLU, which took CI's user time under 12,000 s
+       (failure note 1.44).
+     - The whole CI run of README section 1.5, pinned to 2 cores
+   * - R27
+     - The table named a 1818 MHz mismatch record on the dual-band
+       netlists as the run that covers R25, but none had been run. The
+       detector's new devices also sit before test_mux, whose draws
+       therefore moved.
+     - Minor
+     - The 1818 MHz record was run on the final netlists and compared
+       sample by sample with the record of commit d266673.
+     - ``doc/mismatch.rst`` sections 4 and 5; README section 1.3
