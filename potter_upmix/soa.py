@@ -22,7 +22,6 @@ block. That table is printed, and judges nothing.
 """
 
 import collections
-import itertools
 import os
 import re
 import subprocess
@@ -31,6 +30,7 @@ import sys
 import numpy as np
 
 from potter_upmix.records import RecordError
+from potter_upmix.terminals import device_pair_v
 
 MARGIN = 20
 REPEATS = 10
@@ -183,15 +183,9 @@ def block_maxima(nodes, mos):
     """Largest terminal-pair voltage of each block, with its device and pair."""
     maxima = {}
     for block, device, terminals in mos:
-        missing = [node for node in terminals if node not in nodes]
-        if missing:
-            raise RecordError(f"{device}: node {missing[0]} is not in the rawfile")
-        for (one, a), (two, b) in itertools.combinations(zip("dgsb", terminals), 2):
-            if a == b:
-                continue
-            value = float(np.max(np.abs(nodes[a] - nodes[b])))
-            if value > maxima.get(block, (-1.0,))[0]:
-                maxima[block] = (value, device, f"v{one}{two}")
+        value, pair = device_pair_v(nodes, device, terminals)
+        if value > maxima.get(block, (-1.0,))[0]:
+            maxima[block] = (value, device, pair)
     return maxima
 
 

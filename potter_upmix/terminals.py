@@ -59,19 +59,27 @@ def read_nodes(path):
     return nodes
 
 
+def device_pair_v(nodes, device, terminals):
+    """Largest absolute voltage across two terminals of one device, and the pair."""
+    missing = [node for node in terminals if node not in nodes]
+    if missing:
+        raise RecordError(f"{device}: node {missing[0]} is not in the record")
+    largest = (-1.0, None)
+    for (one, a), (two, b) in itertools.combinations(zip("dgsb", terminals), 2):
+        if a != b:
+            value = float(np.max(np.abs(nodes[a] - nodes[b])))
+            if value > largest[0]:
+                largest = (value, f"v{one}{two}")
+    return largest
+
+
 def largest_pair_v(nodes, devices):
     """Largest absolute voltage across any two terminals of any device, and where."""
     worst = (-1.0, None)
     for device, terminals in devices.items():
-        missing = [node for node in terminals if node not in nodes]
-        if missing:
-            raise RecordError(f"{device}: node {missing[0]} is not in the record")
-        for (one, a), (two, b) in itertools.combinations(zip("dgsb", terminals), 2):
-            if a == b:
-                continue
-            value = float(np.max(np.abs(nodes[a] - nodes[b])))
-            if value > worst[0]:
-                worst = (value, f"{device} v{one}{two}")
+        value, pair = device_pair_v(nodes, device, terminals)
+        if value > worst[0]:
+            worst = (value, f"{device} {pair}")
     return worst
 
 
