@@ -299,8 +299,11 @@ measured at RF_OUT.
 ==========
 
 The 882 MHz band and the 1818 MHz rows with that band's blocks present and
-idle are given in the README's results, which name their runs. The table
-below gives every row of the single-band IP at the four corners. The
+idle are given in the README's results, which name their runs. Both output
+stages and the idle-tank holds were changed later to keep every device
+inside the kit's 1.6 V bound, and the README's results give the figures of
+that design. The table below gives every row of the earlier single-band IP
+at the four corners. The
 transistor figures are from the CI run of commit b854f5b (``.ci/run`` on a fresh clone with an
 empty HOME, 2026-12-20). Rows with mismatch give the worst of six
 fixed-seed samples, and the model's rows the worst of its three. The detector_hot row is held at ff_cold's process and

@@ -22,8 +22,8 @@ transconductors' drains, and only the selected one receives its LO2 gate
 bias, so the whole transconductor current flows through its quads with no
 switch in the signal path. The block `band` decodes the static pin BAND,
 steers the tank, loop and buffer bias currents to the selected band and
-holds the idle band's bias lines at VSS and its tank at VDD. The idle band
-draws no current.
+holds the idle band's bias lines and tank at VSS and its loop at VDD. The
+idle band draws only leakage.
 
 ```
                                                              ┌► ssb_mixer ─ E, F ─► dse ─► buffer ─► RF_OUT            BAND low
@@ -360,6 +360,51 @@ all eight succeed. On commit 2e348fa it was run six times in a row, 48 of
 48 builds succeeded, and CI runs it once. The committed script of commit
 215041c, started eight at a time in the same way, failed 10 times in 48.
 
+### 1.7 Voltage bound
+
+The kit's lv MOS model cards bound every terminal pair of a device at 1.6 V
+(VGS to VSB), and check it when `SWSOA` is 1. Both chain benches save the
+node voltages of both output stages and both modulators' quads, and
+`potter_upmix/terminals.py` prints the largest terminal-pair voltage over
+the record, which the rows device_voltage and device_voltage_900 hold to
+1.6 V at every corner. `make soa` runs both chains at ff, 1.32 V, -40 C with
+slow passives and 0.8 Vpp LO per pin, the top of the datasheet's range,
+with the kit's check on. `potter_upmix/soa.py` runs each deck again with an
+operating point alone, skips as many of the check's lines (and 20 more) at
+the head of the transient's log, and fails if any device is flagged ten
+times or more after them. It then runs the deck once more with every node
+saved and gives the largest terminal-pair voltage of every block over the
+record.
+
+`make soa` passed on commit 993b3c2 (extracted core, every other block on
+its schematic): no device was flagged in the transient of either band. The
+table gives each block's largest terminal-pair voltage from that run.
+
+| Block | 1818 MHz band (V) | Device and pair | 882 MHz band (V) | Device and pair |
+|---|---|---|---|---|
+| upconverter | 1.584 | LO1 switch X20, gate to bulk | 1.584 | LO1 switch X20, gate to bulk |
+| buffer | 1.503 | XM1, drain to source | 1.318 (idle) | XM1, drain to gate |
+| buffer_900 | 1.318 (idle) | XM1, drain to gate | 1.500 | XM1, drain to source |
+| test_mux | 1.326 | XMI0P, gate to source | 1.327 | XMI0P, gate to source |
+| band | 1.318 | XMD1N | 1.318 | XMD1N |
+| detector | 1.318 | XG18P, gate to bulk | 1.317 | XG9P, gate to bulk |
+| cmfb, cmfb_900 | 1.316 | XM2, drain to bulk | 1.316 | XM2, drain to bulk |
+| dse, dse_900 | 1.313 | XMCT | 1.312 | XMCT |
+| vi_converter | 1.312 | XMTC, drain to bulk | 1.311 | XMTC, drain to bulk |
+| ssb_mixer (selected) | 1.052 | XM2, gate to bulk | 1.051 | XM6, gate to bulk |
+| ssb_mixer (idle) | 0.853 | XM4, gate to source | 0.851 | XM5, gate to source |
+| bias | 1.043 | XMPC6, drain to bulk | 1.043 | XMPC6, drain to bulk |
+
+Before the fix the same crossing read 1.630 V on the 1818 MHz output device,
+1.790 V on the 882 MHz one and 1.637 V gate to drain on the idle quads, and
+the kit's check flagged all three (failure notes 1.42 and 1.43). The LO1
+switches of the drawn core come closest to the bound: their gates are
+biased at VDD and swing 0.26 V above it at 0.8 Vpp. A run of the locked
+ff_cold corner (fast passives) at 0.8 Vpp, before the output stages
+changed, read 1.582 V on the same device. The chains at the locked corners
+read 1.378 V (1818 MHz band) and 1.417 V (882 MHz band) at worst, both at
+ff_cold (section 1).
+
 ## 2 Set-up and use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
@@ -384,7 +429,7 @@ folder of its own, and `make layout-concurrent` runs eight builds at once.
 `make signoff` runs every check of `signoff/upmix.toml`. `make model` runs
 the model bench at tt with its three mismatch samples. `make headroom`,
 `make crossed` and `make mismatch` run the longer sweeps of sections 1.1 to
-1.3, and `make mismatch-record BENCH=chain_900 RECORD=doc/mismatch_900.rst`
+1.3, `make soa` runs the voltage-bound check of section 1.7, and `make mismatch-record BENCH=chain_900 RECORD=doc/mismatch_900.rst`
 runs one band's record alone. The 882 MHz chain at the typical corner is
 `signoff sim signoff/upmix.toml chain_900 --corner tt`. `.ci/run` is what
 CI runs: it installs what it uses, rebuilds the gm/ID tables and compares
@@ -412,9 +457,23 @@ The repository holds the following.
 The model, the datasheet's curves and the model's rows cover the 1818 MHz
 band only. The 882 MHz band has no model yet.
 
-The 882 MHz output spans 9 dB over the locked and crossed corners, so that
-band is screened with a baseband 2 dB above the 1818 MHz band's, and the
-test program must apply each band's own screen level.
+The 882 MHz output spans about 9 dB over the locked and crossed corners, so
+that band is screened with a baseband 1.4 dB above the 1818 MHz band's, and
+the test program must apply each band's own screen level.
+
+The first stage's LO1 switches come within 16 mV of the kit's 1.6 V bound
+at 1.32 V and the top LO level (section 1.7), because their gates are
+biased at VDD and swing above it. A larger LO than 0.8 Vpp per pin would
+take them over.
+
+The 882 MHz output stage's drain tank now resonates near 650 MHz, below the
+band, and its second harmonic at 1764 MHz rose 2 to 5 dB with the voltage
+fix, to -32.2 dBc at worst, where it sets the function margin.
+
+The idle tank is held at VSS, where the idle negative-resistance device and
+PMOS loads leak from VDD (about 14 uA for the device at ff, 105 C). The
+standby mode of a later revision must account for that leakage in both
+tanks.
 
 The lower sideband's dependence on the LO2 phase (design review R20) was
 not swept.
