@@ -38,6 +38,7 @@ FLAG = re.compile(r"^OSDI\(debug\) n\.(\S+?)\.nsg13_lv_[np]mos:?\s+PSP103VA:?\s+
                   r"(V[a-z]{2})=(\S+) has exceeded V[a-z]{2}_max=(\S+)\s*$")
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 TRAN = re.compile(r"^tran\s.*$", re.IGNORECASE | re.MULTILINE)
+SWSOA = re.compile(r"^\.param\s+SWSOA\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TOP = "xdut"
 
@@ -234,17 +235,18 @@ def op_count(folder):
     if not os.path.isfile(deck_path):
         raise RecordError(f"{deck_path}: no such file")
     with open(deck_path) as handle:
-        deck = op_deck(handle.read())
+        deck = handle.read()
+    settings = SWSOA.findall(deck)
+    if not settings or float(settings[-1]) != 1:
+        raise RecordError(f"{deck_path}: SWSOA is not set to 1 last, so the kit's check is off")
+    deck = op_deck(deck)
     op_path = os.path.join(folder, "op.sp")
     with open(op_path, "w") as handle:
         handle.write(deck)
     result = run_ngspice(folder, "op.sp")
     if result.returncode != 0:
         raise RecordError(f"{op_path}: ngspice exited {result.returncode}")
-    count = len(flags(result.stdout + result.stderr))
-    if count == 0:
-        raise RecordError(f"{op_path}: no flag at all, so SWSOA is not on")
-    return count
+    return len(flags(result.stdout + result.stderr))
 
 
 def judge(folder):

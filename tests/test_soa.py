@@ -74,14 +74,15 @@ def test_missing_run_folder_fails(tmp_path):
     assert result.returncode != 0 and "no such file" in result.stderr
 
 
-def test_run_without_the_kit_check_fails(tmp_path):
-    """A deck that prints no flag at its operating point did not have SWSOA on,
-    which must fail rather than pass."""
+@pytest.mark.parametrize("setting", ["", ".param SWSOA=0\n", ".param SWSOA=1\n.param SWSOA=0\n"])
+def test_run_without_the_kit_check_fails(tmp_path, setting):
+    """A deck whose last SWSOA is not 1 ran without the kit's check, which
+    must fail rather than pass."""
     folder = tmp_path / "out" / "spec" / "chain" / "tt"
     folder.mkdir(parents=True)
     (tmp_path / "out" / "spice").mkdir()
     (tmp_path / "out" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text("title\nV1 a 0 1\nR1 a 0 1\n.control\ntran 1n 10n\n.endc\n.end\n")
+    (folder / "run.sp").write_text(f"title\n{setting}V1 a 0 1\nR1 a 0 1\n.control\ntran 1n 10n\n.endc\n.end\n")
     (folder / "run.log").write_text(log([], []))
     result = run_command(str(folder))
     assert result.returncode != 0 and "SWSOA" in result.stderr, result.stderr

@@ -267,7 +267,7 @@ degeneration resistor by 20 % in the schematic and the layout script, and
 model_lsb must catch it. The model's first designs missed the agreement,
 failure notes 1.28 to 1.31.
 
-### 1.5 Run time of the chain-length benches
+### 1.5 Run time
 
 The 882 MHz band adds the modulator, tank, loop, buffer and band select to
 the top, 66 MOS devices on 139, and every 1818 MHz bench simulates them idle.
@@ -334,21 +334,26 @@ sources (0.786 and 0.039 % with the time function).
 The band-change bench runs with the LOs and baseband quiet at a 2 ns step
 and takes 22 s of one thread at tt.
 
-The whole CI run of commit 3716db7 (fresh clone, empty HOME, 8 cores) took
-3276 s of wall time and failed only its faults check (failure note 1.41).
-The CI run of commit 822e43c passed in 2993 s. Both miss the aim of 30
-minutes, so that aim is not met with both bands. The IP's configuration ran about 150 simulations, 56 of
-them chain runs and 8 test-mode runs, each test-mode run as long as about
-four chain runs. The 882 MHz test-mode runs started 39 minutes into the run
-and ran about 12 minutes, and the faults check, which reruns its rows with
-each fault, took the last 302 s. Listing the test-mode benches first in
-`signoff/upmix.toml` did not move them: the next run started with the chain
-again. On that fully loaded
-machine a chain run took about 4 minutes of wall time and a test-mode run
-about 12. A chain run at tt alone on a lightly loaded machine took 92 s of
-one thread before the 882 MHz blocks and the time-function sources (commit
-25941ee) and 191 s of CPU with the 882 MHz blocks and the PWL sources on a
-loaded one, which the time-function sources cut by about 30 %.
+The whole CI run of commit 822e43c passed in 2993 s on 8 cores, and the
+same run of commit 01b70a1 pinned to 2 cores took 111 minutes and ended in
+SIGNOFF FAIL, because `.ci/run` started `-j 8` and a niced `-j 4` whatever
+the machine and a core run outran its time-out (failure note 1.44). `.ci/run`
+now takes its job count from `nproc` and runs the configurations one after
+the other. Four changes cut the CPU time. The table gives each, measured on
+one bench at tt, nominal, alone on the machine except where said.
+
+| Change | Bench | Before (s) | After (s) | Figures before and after |
+|---|---|---|---|---|
+| Both test-mode records in one transient, the control record first, so the 200 ns of settling is simulated once | testmode | 352 | 202 | shift 0.786 and 0.786 %, control 0.039 and 0.039 % |
+| Breakpoint-free LO trapezoid (`benches/lo_wave.sp`) in the core bench, with KLU | core | 47 | 17 | IF sideband -60.8 and -61.1 dBc |
+| The same in both cmfb benches, with KLU | cmfb | 64 | 54 | phase margin 99.55 and 99.57 deg |
+| KLU in place of Sparse for every transient (the `.noise` decks keep Sparse) | chain | 64.4 | 57.7 | every figure the same to the printed digit |
+
+The core bench's time before is that of README section 1.5 of commit
+01b70a1, not a run of this revision. The test-mode bench's stepped record
+now starts 111 ns later than before, so it reads a more settled circuit.
+
+CI_RUN_PLACEHOLDER
 
 ### 1.6 Layout builds at once
 
