@@ -224,13 +224,31 @@ sample. Its netlist differs from the final one only in how the idle
 dse_900 turns off its test-copy regulator (commit 7a7b046), which is off the
 signal path.
 
-The 1818 MHz record was not run again on this band's netlists. It stands
-from commit d266673, before the 882 MHz blocks, and gave over its 60 samples
-a lower sideband of at most -51.1 dBc, an IF image of at most -63.6 dBc, a
-carrier of at most -39.8 dBc, an LO2 line of at most -37.6 dBc (all at
-ss_hot) and an output of at least -3.1 dBm at ss_hot, and no run failed. The
-882 MHz blocks come after every existing instance, so each seed draws the
-same mismatch on the 1818 MHz blocks as it did then.
+The 1818 MHz record is from commit 5eaf44e, the netlists of this revision
+with both bands, the output stages inside the voltage bound and the idle
+tank held at VSS (`make mismatch-record BENCH=chain RECORD=doc/mismatch.rst
+JOBS=6 PREVIOUS=build/mismatch/previous.rst`, with the record of commit
+d266673 taken from git as the previous one). Over its 60 samples the lower
+sideband is at most -51.4 dBc, the IF image at most -64.2 dBc, the carrier
+at most -39.8 dBc and the LO2 line at most -37.6 dBc (all at ss_hot), the
+output at least -3.0 dBm at ss_hot, and no run failed. Section 5 of the
+record compares every sample with the record of commit d266673, made on
+the single-band top. The worst sample of each figure is the same seed in
+both records except for the carrier (sample 6 at -39.8 dBc against sample
+27 at -39.8 dBc), and each worst figure moved by 0.6 dB or less. The output
+rose 0.04 to 0.17 dB with the new output stage. The lower sideband moved by
+a median of 0.25 dB at tt and 0.68 dB at ss_hot (2.8 dB at most, in samples
+near -60 dBc), and the carrier and LO2 lines by a median of 0.5 to 0.7 dB,
+with every sample above -50 dBc within 1.5 dB. The IF image, which lies 30
+to 60 dB below its row, moved by a median of 1.1 to 1.4 dB. These moves
+are of the size that the record's placement alone gives the small lines
+(section 1.5). The first-stage, second-stage and output blocks keep their
+draws, because the 882 MHz blocks and `band` come after them. The
+detector's devices that the band added come before test_mux, so test_mux
+draws anew, and it is off the signal path with every TSEL low. Between the
+two records the netlists also gained the idle 882 MHz blocks, the
+breakpoint-free LO sources, the new output stage and the VSS hold of the
+idle tank, and the solver changed to KLU.
 
 ### 1.4 Behavioural model
 
