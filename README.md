@@ -235,7 +235,7 @@ output at least -3.0 dBm at ss_hot, and no run failed. Section 5 of the
 record compares every sample with the record of commit d266673, made on
 the single-band top. The worst sample of each figure is the same seed in
 both records except for the carrier (sample 6 at -39.8 dBc against sample
-27 at -39.8 dBc), and each worst figure moved by 0.6 dB or less. The output
+27 at -39.8 dBc), and each worst figure moved by 0.7 dB or less. The output
 rose 0.04 to 0.17 dB with the new output stage. The lower sideband moved by
 a median of 0.25 dB at tt and 0.68 dB at ss_hot (2.8 dB at most, in samples
 near -60 dBc), and the carrier and LO2 lines by a median of 0.5 to 0.7 dB,
