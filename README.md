@@ -54,73 +54,81 @@ frequency plan, test mode, results, curves and power by block of the
 1818 MHz band in one place.
 
 The tables give each row at the four locked corners, from the CI run of
-commit 822e43c (`.ci/run` on a fresh clone with an empty HOME, 2993 s of
-wall time on 8 cores), which ended in `SIGNOFF PASS` for both configurations with all three planted faults caught. Rows with mismatch give the
-worst of six fixed-seed samples, and the model's rows the worst of its three.
-The first stage (`upconverter`) is drawn, and every bench that holds the
-whole top simulates its extraction with the parallel fingers merged (`make
+commit 5eaf44e (`.ci/run` on a fresh clone with an empty HOME and a copy of
+the shared folder beside it, pinned to two cores, 5,882 s of wall time and
+11,569 s of user time), which ended in `SIGNOFF PASS` for both
+configurations with all three planted faults of the IP and the layout fault
+of the core caught. Rows with mismatch give the worst of six fixed-seed
+samples, and the model's rows the worst of its three. The first stage
+(`upconverter`) is drawn, and every bench that holds the whole top
+simulates its extraction with the parallel fingers merged (`make
 extracted`); every other block is simulated on its schematic with estimated
 wire loads, and the detector and cmfb benches hold no drawn block. The
 detector_hot row is held at ff_cold's process and passives at 1.08 V and
-105 C, so its figure stands under ff_cold. `signoff/pending` is empty.
+105 C, so its figure stands under ff_cold. `signoff/pending` is empty. The
+later commits change documents, the crossed corners, the voltage-bound
+target's script, and the reading of a device's terminal-pair voltage,
+which was moved into one function with the same results in the tests.
 
 The table gives the 1818 MHz band.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| function_tt: 1818 MHz line above every other line from 0.5 to 3 GHz, typical (dB) | at least 20 | 35.1 |  |  |  | extracted core |
-| function: 1818 MHz line above every other line from 0.5 to 3 GHz (dB) | at least 20 | 35.1 | 41.2 | 36.3 | 32.4 | extracted core |
-| pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.6 | -2.7 | 1.2 | 3.1 | extracted core |
-| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.2 | -51.5 | -56.7 | -50.5 | extracted core |
-| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -66.3 | -64.6 | -67.2 | -67.4 | extracted core |
-| im3: Third-order product at 1746 MHz (dBc) | at most -35 | -49.9 | -51.0 | -49.1 | -47.9 | extracted core |
-| carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.5 | -39.7 | -39.3 | -40.1 | extracted core |
-| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.4 | -38.3 | -39.4 | -40.4 | extracted core |
-| supply_spur: Spurs at 1773 and 1863 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.9 | -43.9 | -44.3 | -43.6 | extracted core |
-| power: Supply power at typical (mW) | at most 50 | 31.5 |  |  |  | extracted core |
-| isolation_1818: 1818 MHz band selected: wanted line over the largest line at RF_OUT_900, 0.3 to 3 GHz (dB) | at least 40 | 61.8 | 62.6 | 61.0 | 59.4 | extracted core |
-| detector: Detector error, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.114 | 0.291 | 0.273 | 0.299 | schematic |
-| detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.395 | schematic |
-| detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.165 | 0.291 | 0.429 | 0.299 | schematic |
-| detector_tap: Squarer gate swing per volt of RF_OUT at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.3 |  |  |  | schematic |
-| testmode: Largest bias-current shift on entering and leaving test mode within one record (%) | at most 1 | 0.786 | 0.782 | 0.845 | 0.850 | extracted core |
-| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.039 | 0.068 | 0.058 | 0.013 | extracted core |
-| cmfb: Phase margin of the common-mode loop at E and F (deg) | at least 45 | 99.5 | 106.6 | 104.3 | 95.1 | schematic |
-| ringdown: Negative-resistance stage, LO and baseband quiet: output envelope 5 ns after a kick over that 1 ns after | at most 0.5 | 0.0006 | 0.0011 | 0.0007 | 0.0005 | extracted core |
-| screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.6 | -15.2 | -10.9 | -9.1 | extracted core |
-| screen_margin: Output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.6 | -15.2 | -10.9 | -9.1 | extracted core |
-| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 1.1 |  |  |  | model and extracted core |
+| function_tt: 1818 MHz line above every other line from 0.5 to 3 GHz, typical (dB) | at least 20 | 35.7 |  |  |  | extracted core |
+| function: 1818 MHz line above every other line from 0.5 to 3 GHz (dB) | at least 20 | 35.7 | 41.9 | 37.3 | 33.1 | extracted core |
+| pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.77 | -2.52 | 1.31 | 3.19 | extracted core |
+| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.4 | -51.6 | -57.1 | -50.6 | extracted core |
+| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -66.5 | -64.5 | -68.1 | -67.3 | extracted core |
+| im3: Third-order product at 1746 MHz (dBc) | at most -35 | -50.1 | -51.2 | -49.4 | -48.0 | extracted core |
+| carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.8 | -39.8 | -39.6 | -40.3 | extracted core |
+| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.5 | -38.5 | -39.6 | -40.4 | extracted core |
+| supply_spur: Spurs at 1773 and 1863 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -45.1 | -44.8 | -45.8 | -44.5 | extracted core |
+| power: Supply power at typical (mW) | at most 50 | 30.9 |  |  |  | extracted core |
+| isolation_1818: 1818 MHz band selected: wanted line over the largest line at RF_OUT_900, 0.3 to 3 GHz (dB) | at least 40 | 63.2 | 62.8 | 61.7 | 63.0 | extracted core |
+| device_voltage: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 1818 MHz band (V) | at most 1.6 | 1.211 | 1.077 | 1.101 | 1.378 | extracted core |
+| detector: Detector error, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.113 | 0.291 | 0.273 | 0.298 | schematic |
+| detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.391 | schematic |
+| detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.165 | 0.291 | 0.428 | 0.298 | schematic |
+| detector_tap: Squarer gate swing per volt of RF_OUT at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.35 |  |  |  | schematic |
+| testmode: Largest bias-current shift on entering and leaving test mode within one record (%) | at most 1 | 0.786 | 0.783 | 0.846 | 0.851 | extracted core |
+| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.044 | 0.068 | 0.058 | 0.017 | extracted core |
+| cmfb: Phase margin of the common-mode loop at E and F (deg) | at least 45 | 99.6 | 106.8 | 104.3 | 95.2 | schematic |
+| ringdown: Negative-resistance stage, LO and baseband quiet: output envelope 5 ns after a kick over that 1 ns after | at most 0.5 | 0.0012 | 0.0015 | 0.0014 | 0.0014 | extracted core |
+| screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -14.9 | -10.6 | -8.96 | extracted core |
+| screen_margin: Output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.4 | -14.9 | -10.6 | -8.96 | extracted core |
+| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 0.172 |  |  |  | model and extracted core |
 | model_lsb: Model's lower sideband at tt, nominal, from block runs of the extracted core (dBc) | at most -40 | -56.7 |  |  |  | model and extracted core |
-| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.2 | -51.5 | -56.7 | -50.5 | extracted core |
-| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 | -66.3 | -64.6 | -67.2 | -67.4 | extracted core |
-| adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed | -46.9 |  |  |  | model and extracted core |
+| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.4 | -51.6 | -57.1 | -50.6 | extracted core |
+| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 | -66.5 | -64.5 | -68.1 | -67.3 | extracted core |
+| adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed | -47.3 |  |  |  | model and extracted core |
 
 The table gives the 882 MHz band.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| function_900_tt: 882 MHz line above every other line from 0.3 to 3 GHz, typical (dB) | at least 20 | 41.6 |  |  |  | extracted core |
-| function_900: 882 MHz line above every other line from 0.3 to 3 GHz (dB) | at least 20 | 41.6 | 45.4 | 39.5 | 40.9 | extracted core |
-| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.288 | -5.4 | -0.881 | 1.9 | extracted core |
-| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 | -43.8 | -46.3 | -43.6 | -41.5 | extracted core |
-| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 | -43.8 | -46.3 | -43.6 | -41.5 | extracted core |
-| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 | -81.0 | -77.8 | -77.7 | -78.6 | extracted core |
-| carrier_900: Carrier and twice LO1 at 900 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.8 | -40.7 | -39.8 | -40.7 | extracted core |
-| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 | -47.5 | -48.0 | -48.9 | -43.9 | extracted core |
-| im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.7 | -52.6 | -49.4 | -45.9 | extracted core |
-| supply_spur_900: Spurs at 837 and 927 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.6 | -43.2 | -43.9 | -44.3 | extracted core |
-| power_900: Supply power at typical, 882 MHz band (mW) | at most 50 | 37.8 |  |  |  | extracted core |
-| isolation_900: 882 MHz band selected: wanted line over the largest line at RF_OUT, 0.3 to 3 GHz (dB) | at least 40 | 53.0 | 53.2 | 52.8 | 52.9 | extracted core |
-| band_settle: Bias currents within 1 % and tank common mode within 10 mV after a BAND edge (ns) | at most 1000 | 208.9 | 251.9 | 245.3 | 167.2 | extracted core |
-| detector_900: Detector error at 882 MHz, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.036 | 0.441 | 0.376 | 0.255 | schematic |
-| detector_900_wide: Detector error at 882 MHz, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.196 | 0.441 | 0.376 | 0.255 | schematic |
-| detector_900_tap: Squarer gate swing per volt of RF_OUT_900 at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.8 |  |  |  | schematic |
-| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 | 0.784 | 0.780 | 0.842 | 0.850 | extracted core |
-| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.035 | 0.068 | 0.061 | 0.015 | extracted core |
-| ringdown_900: 882 MHz negative-resistance stage, LO and baseband quiet: envelope 10 ns after a kick over that 2 ns after | at most 0.5 | 0.0007 | 0.0015 | 0.0006 | 0.0001 | extracted core |
-| cmfb_900: Phase margin of the common-mode loop at E9 and F9 (deg) | at least 45 | 98.1 | 105.2 | 102.6 | 93.5 | schematic |
-| screen_range_900: 882 MHz output at its gain-screen baseband (0.141 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.0 | -16.0 | -11.1 | -8.4 | extracted core |
-| screen_margin_900: 882 MHz output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.0 | -16.0 | -11.1 | -8.4 | extracted core |
+| function_900_tt: 882 MHz line above every other line from 0.3 to 3 GHz, typical (dB) | at least 20 | 38.2 |  |  |  | extracted core |
+| function_900: 882 MHz line above every other line from 0.3 to 3 GHz (dB) | at least 20 | 38.2 | 42.9 | 37.2 | 36.1 | extracted core |
+| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.561 | -5.24 | -0.699 | 2.41 | extracted core |
+| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 | -43.9 | -46.3 | -43.7 | -41.6 | extracted core |
+| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 | -43.9 | -46.3 | -43.7 | -41.6 | extracted core |
+| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 | -81.5 | -77.7 | -77.8 | -78.6 | extracted core |
+| carrier_900: Carrier and twice LO1 at 900 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.9 | -40.7 | -39.9 | -40.8 | extracted core |
+| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 | -47.6 | -48.0 | -48.9 | -44.2 | extracted core |
+| im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.8 | -52.7 | -49.6 | -46.1 | extracted core |
+| supply_spur_900: Spurs at 837 and 927 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.9 | -43.5 | -44.5 | -44.3 | extracted core |
+| power_900: Supply power at typical, 882 MHz band (mW) | at most 50 | 37.0 |  |  |  | extracted core |
+| isolation_900: 882 MHz band selected: wanted line over the largest line at RF_OUT, 0.3 to 3 GHz (dB) | at least 40 | 56.8 | 56.6 | 55.7 | 57.9 | extracted core |
+| device_voltage_900: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 882 MHz band (V) | at most 1.6 | 1.226 | 1.076 | 1.084 | 1.417 | extracted core |
+| band_settle: Bias currents within 1 % and tank common mode within 10 mV after a BAND edge (ns) | at most 1000 | 209.4 | 254.4 | 242.8 | 167.9 | extracted core |
+| detector_900: Detector error at 882 MHz, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.036 | 0.431 | 0.413 | 0.242 | schematic |
+| detector_900_wide: Detector error at 882 MHz, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.201 | 0.431 | 0.413 | 0.242 | schematic |
+| detector_900_tap: Squarer gate swing per volt of RF_OUT_900 at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.83 |  |  |  | schematic |
+| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 | 0.784 | 0.780 | 0.843 | 0.850 | extracted core |
+| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.042 | 0.081 | 0.060 | 0.016 | extracted core |
+| ringdown_900: 882 MHz negative-resistance stage, LO and baseband quiet: envelope 10 ns after a kick over that 2 ns after | at most 0.5 | 0.0008 | 0.0010 | 0.0006 | 0.0005 | extracted core |
+| cmfb_900: Phase margin of the common-mode loop at E9 and F9 (deg) | at least 45 | 98.1 | 105.4 | 102.6 | 93.5 | schematic |
+| screen_range_900: 882 MHz output at its gain-screen baseband (0.131 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -16.5 | -11.6 | -8.51 | extracted core |
+| screen_margin_900: 882 MHz output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.4 | -16.5 | -11.6 | -8.51 | extracted core |
 
 ### 1.1 Headroom
 
@@ -371,7 +379,35 @@ The core bench's time before is that of README section 1.5 of commit
 01b70a1, not a run of this revision. The test-mode bench's stepped record
 now starts 111 ns later than before, so it reads a more settled circuit.
 
-CI_RUN_PLACEHOLDER
+The whole CI run of commit 5eaf44e, on a fresh clone with an empty HOME
+and pinned to two cores (`taskset -c 0,1`, so `nproc` gave 2), took 5,882 s
+of wall time (98 minutes) and 11,569 s of user time and ended in `SIGNOFF
+PASS` for both configurations. For its first 18 minutes the other six cores
+ran the mismatch record of section 1.3 and `make soa`, which slowed the
+chain runs of that time by about a quarter, so the figures are high. The
+tests, the eight layout builds and the extraction took 37 s, the core's
+configuration 303 s, the IP's rows 5,210 s and its three planted faults
+326 s. The table gives the wall time of each bench's runs in the IP's
+configuration, two at a time on the two cores, which is close to their CPU
+time.
+
+| Bench | Runs | Sum (s) | Mean (s) |
+|---|---|---|---|
+| chain_900 | 28 | 2623 | 94 |
+| chain | 28 | 2500 | 89 |
+| model (with its own two simulations at a time) | 4 | 1308 | 327 |
+| testmode_900 | 4 | 842 | 210 |
+| testmode | 4 | 681 | 170 |
+| ripple, ripple_900 | 8 | 658 | 82 |
+| screen, screen_900 | 8 | 639 | 80 |
+| cmfb, cmfb_900 | 8 | 501 | 63 |
+| detector, detector_900 | 9 | 444 | 49 |
+| ringdown, ringdown_900, band_settle | 12 | 144 | 12 |
+
+The core's 24 runs took 571 s. No run of this revision on eight cores was
+made. The same CI run of commit 01b70a1 took 228 CPU-minutes on eight cores
+against 220 pinned to two, so eight cores should add only a few percent of
+user time.
 
 ### 1.6 Layout builds at once
 
