@@ -74,9 +74,13 @@ signoff: extracted
 # ------------------------------------------------------------------------------
 #  Runs beyond CI, recorded in doc/
 # ------------------------------------------------------------------------------
-CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs,ff_cold_wcs_lo8,tt_lo5
+CROSSED_CORNERS := sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs
 CROSSED_BENCHES := ringdown detector cmfb core chain ripple screen \
                    ringdown_900 detector_900 cmfb_900 chain_900 ripple_900 screen_900 band_settle
+# The LO-level corners set lo_amplitude, which would override the LO-quiet
+# benches' own zero, so only the benches that run the LOs are run there.
+LO_CORNERS      := ff_cold_wcs_lo8,tt_lo5
+LO_BENCHES      := cmfb core chain ripple screen cmfb_900 chain_900 ripple_900 screen_900
 JOBS            ?= $(shell nproc)
 MISMATCH_SIM     = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt,ss_hot --samples 30 -j $(JOBS) --out build/mismatch/$(1)
 
@@ -84,7 +88,8 @@ headroom: extracted
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold,ss_hot --schematic -j 2 --out build/headroom
 
 crossed: extracted
-	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed
+	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed; \
+	    status=$$?; $(SIGNOFF) sim signoff/crossed/crossed.toml $(LO_BENCHES) --corner $(LO_CORNERS) --samples 0 -j $(JOBS) --out build/crossed_lo && exit $$status
 
 # Both bands at the crossing with the largest drain swing and the top LO
 # level, with the kit's 1.6 V check on. Fails if any device is flagged

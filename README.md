@@ -159,61 +159,78 @@ mode and the LO1 bias at VDD, and the cost is small.
 `make crossed` runs the chain, ripple and screen benches of both bands, the
 ringdown, cmfb and detector benches of both bands, the core bench and the
 band-change bench once at corners that cross the specification's ranges,
-nominal. The figures below are from one such run of commit 7f1ae43 with the
-four locked corners added on the command line (`make crossed
-CROSSED_CORNERS=tt,ss_hot,ss_cold,ff_cold,sf_hot,fs_cold,ff_hot_low,ss_cold_high,tt_hot,ss_hot_bcs,ff_cold_wcs`),
-on the extracted core and the schematics of every other block. The crossed
-corners are sf_hot (sf, 1.08 V, 105 C), fs_cold (fs, 1.32 V, -40 C),
-ff_hot_low (ff, 1.08 V, 105 C), ss_cold_high (ss, 1.32 V, -40 C), tt_hot
-(tt, 1.20 V, 105 C), ss_hot_bcs (ss, 1.08 V, 105 C, fast passives) and
-ff_cold_wcs (ff, 1.32 V, -40 C, slow passives). The screen column is the
-output at the screen baseband (0.112 Vpp in the 1818 MHz band and 0.141 Vpp
-in the 882 MHz band), and the detector columns give its error over the
-locked -18 to -8 dBm range and over the wide -18 to -4 dBm range.
+nominal, on the extracted core and the schematics of every other block. The
+crossed corners are sf_hot (sf, 1.08 V, 105 C), fs_cold (fs, 1.32 V,
+-40 C), ff_hot_low (ff, 1.08 V, 105 C), ss_cold_high (ss, 1.32 V, -40 C),
+tt_hot (tt, 1.20 V, 105 C), ss_hot_bcs (ss, 1.08 V, 105 C, fast passives)
+and ff_cold_wcs (ff, 1.32 V, -40 C, slow passives). Two more corners set
+the LO level, ff_cold_wcs_lo8 (ff_cold_wcs at 0.8 Vpp per pin, the top of
+the datasheet's range) and tt_lo5 (tt at 0.5 Vpp, its bottom), and only the
+benches that drive the LOs run there, because the corner's LO level would
+override the LO-quiet benches' own zero.
+
+The crossed rows below are from `make crossed JOBS=8` on commit d5cf937,
+whose circuits and benches are those of the CI run of commit 5eaf44e. That
+run still ran every bench at the LO-level corners, where the ringdown
+benches printed no figure, so those cells are empty. The locked rows are
+the nominal runs of the CI run of commit 5eaf44e, and their core column is
+the worst of the core's six mismatch samples, because the core's row has no
+nominal run. The screen column is the output at the screen baseband
+(0.112 Vpp in the 1818 MHz band and 0.131 Vpp in the 882 MHz band), the
+detector columns give its error over the locked -18 to -8 dBm range and
+over the wide -18 to -4 dBm range, and the largest pair column is the
+device_voltage figure.
 
 The table gives the 1818 MHz band.
 
-| Corner | pout (dBm) | margin (dB) | lsb (dBc) | im3 (dBc) | isolation (dB) | spur (dBc) | screen (dBm) | detector (dB) | detector -18 to -4 (dB) | ringdown | cmfb PM (deg) | core (dBc) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.6 | 35.1 | -56.6 | -49.9 | 61.8 | -43.9 | -10.6 | 0.11 | 0.17 | 0.0006 | 99.5 | -60.8 |
-| ss_hot | -2.7 | 41.2 | -55.5 | -51.0 | 62.6 | -43.9 | -15.2 | 0.29 | 0.29 | 0.0011 | 106.6 | -58.8 |
-| ss_cold | 1.2 | 36.3 | -62.8 | -49.1 | 61.0 | -44.3 | -10.9 | 0.27 | 0.43 | 0.0007 | 104.3 | -59.2 |
-| ff_cold | 3.1 | 32.4 | -53.0 | -47.9 | 59.4 | -43.6 | -9.1 | 0.30 | 0.30 | 0.0005 | 95.1 | -62.5 |
-| sf_hot | -2.0 | 39.8 | -53.0 | -51.4 | 63.4 | -43.7 | -14.4 | 0.11 | 0.11 | 0.0005 | 102.1 | -60.3 |
-| fs_cold | 3.8 | 32.4 | -59.2 | -48.6 | 59.8 | -44.0 | -8.3 | 0.15 | 0.22 | 0.0006 | 98.8 | -61.2 |
-| ff_hot_low | -1.2 | 38.7 | -52.5 | -51.7 | 63.4 | -42.1 | -13.5 | 0.39 | 0.39 | 0.0006 | 100.9 | -60.6 |
-| ss_cold_high | 3.2 | 32.9 | -58.9 | -47.7 | 60.0 | -44.3 | -9.0 | 0.12 | 0.23 | 0.0006 | 99.7 | -61.0 |
-| tt_hot | -0.8 | 37.6 | -53.5 | -51.8 | 63.1 | -43.4 | -13.3 | 0.46 | 0.46 | 0.0006 | 100.8 | -60.5 |
-| ss_hot_bcs | -3.8 | 40.9 | -51.3 | -50.6 | 63.9 | -44.0 | -16.3 | 0.41 | 0.41 | 0.0004 | 101.2 | -61.8 |
-| ff_cold_wcs | 5.1 | 32.2 | -63.1 | -51.1 | 60.1 | -44.7 | -6.8 | 0.21 | 0.23 | 0.0007 | 99.7 | -59.6 |
+| Corner | pout (dBm) | margin (dB) | lsb (dBc) | im3 (dBc) | isolation (dB) | spur (dBc) | screen (dBm) | detector (dB) | detector -18 to -4 (dB) | ringdown | cmfb PM (deg) | largest pair (V) | core (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 35.7 | -56.7 | -50.1 | 63.2 | -45.1 | -10.4 | 0.11 | 0.17 | 0.0012 | 99.6 | 1.211 | -54.2 |
+| ss_hot | -2.5 | 41.9 | -55.6 | -51.2 | 62.8 | -44.8 | -14.9 | 0.29 | 0.29 | 0.0015 | 106.8 | 1.077 | -52.7 |
+| ss_cold | 1.3 | 37.3 | -63.3 | -49.4 | 61.7 | -45.8 | -10.6 | 0.27 | 0.43 | 0.0014 | 104.3 | 1.101 | -53.1 |
+| ff_cold | 3.2 | 33.1 | -53.0 | -48.0 | 63.0 | -44.5 | -9.0 | 0.30 | 0.30 | 0.0014 | 95.2 | 1.378 | -56.0 |
+| sf_hot | -1.9 | 40.4 | -53.1 | -51.6 | 64.1 | -44.7 | -14.2 | 0.10 | 0.10 | 0.0010 | 102.5 | 1.077 | -60.3 |
+| fs_cold | 4.0 | 33.1 | -59.2 | -48.8 | 62.2 | -45.3 | -8.1 | 0.15 | 0.22 | 0.0015 | 98.8 | 1.413 | -61.1 |
+| ff_hot_low | -1.1 | 39.3 | -52.5 | -51.9 | 64.1 | -43.2 | -13.4 | 0.36 | 0.36 | 0.0010 | 103.3 | 1.077 | -60.6 |
+| ss_cold_high | 3.4 | 33.5 | -58.8 | -47.9 | 62.2 | -45.2 | -8.7 | 0.13 | 0.23 | 0.0014 | 99.7 | 1.390 | -61.0 |
+| tt_hot | -0.6 | 38.0 | -53.5 | -51.9 | 63.9 | -44.2 | -13.1 | 0.43 | 0.43 | 0.0011 | 101.6 | 1.196 | -60.5 |
+| ss_hot_bcs | -3.7 | 41.5 | -51.3 | -50.7 | 65.2 | -44.7 | -16.2 | 0.41 | 0.41 | 0.0013 | 101.3 | 1.076 | -61.8 |
+| ff_cold_wcs | 5.2 | 33.0 | -63.2 | -51.4 | 61.7 | -46.7 | -6.5 | 0.21 | 0.23 | 0.0013 | 99.7 | 1.474 | -59.7 |
+| ff_cold_wcs_lo8 | 5.6 | 32.2 | -59.3 | -51.5 | 61.7 | -47.0 | -5.9 | 0.21 | 0.23 |  | 101.1 | 1.504 | -60.6 |
+| tt_lo5 | 1.3 | 36.5 | -52.9 | -49.9 | 63.3 | -44.8 | -11.0 | 0.11 | 0.17 |  | 99.2 | 1.197 | -60.5 |
 
 The table gives the 882 MHz band. Its last column is the band-change time
 of the band_settle bench, which covers both edges.
 
-| Corner | pout (dBm) | margin (dB) | lsb (dBc) | im3 (dBc) | isolation (dB) | spur (dBc) | screen (dBm) | detector (dB) | detector -18 to -4 (dB) | ringdown | cmfb PM (deg) | settle (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3 | 41.6 | -44.9 | -49.7 | 53.0 | -43.6 | -10.0 | 0.04 | 0.20 | 0.0007 | 98.1 | 208.9 |
-| ss_hot | -5.4 | 45.4 | -47.7 | -52.6 | 53.2 | -43.2 | -16.0 | 0.44 | 0.44 | 0.0015 | 105.2 | 251.9 |
-| ss_cold | -0.9 | 39.5 | -44.1 | -49.4 | 52.8 | -43.9 | -11.1 | 0.38 | 0.38 | 0.0006 | 102.6 | 245.3 |
-| ff_cold | 1.9 | 40.9 | -42.4 | -45.9 | 52.9 | -44.3 | -8.4 | 0.26 | 0.26 | 0.0001 | 93.5 | 167.2 |
-| sf_hot | -3.6 | 46.1 | -46.1 | -51.2 | 53.3 | -43.4 | -14.0 | 0.13 | 0.25 | 0.0009 | 100.9 | 214.5 |
-| fs_cold | 2.6 | 38.4 | -43.1 | -47.9 | 53.1 | -43.7 | -7.6 | 0.10 | 0.34 | 0.0005 | 97.0 | 202.3 |
-| ff_hot_low | -2.5 | 43.1 | -45.5 | -51.4 | 53.2 | -42.1 | -12.9 | 0.28 | 0.28 | 0.0010 | 99.7 | 210.5 |
-| ss_cold_high | 1.8 | 39.3 | -42.5 | -47.1 | 53.0 | -44.4 | -8.4 | 0.15 | 0.24 | 0.0005 | 98.0 | 207.2 |
-| tt_hot | -2.2 | 44.4 | -45.7 | -52.0 | 53.2 | -43.1 | -12.7 | 0.36 | 0.36 | 0.0011 | 99.4 | 215.1 |
-| ss_hot_bcs | -5.2 | 44.4 | -44.4 | -49.0 | 53.1 | -44.5 | -15.7 | 0.61 | 0.61 | 0.0003 | 99.9 | 182.7 |
-| ff_cold_wcs | 3.6 | 35.1 | -45.3 | -51.8 | 53.1 | -43.0 | -6.6 | 0.14 | 0.37 | 0.0013 | 98.0 | 235.2 |
+| Corner | pout (dBm) | margin (dB) | lsb (dBc) | im3 (dBc) | isolation (dB) | spur (dBc) | screen (dBm) | detector (dB) | detector -18 to -4 (dB) | ringdown | cmfb PM (deg) | largest pair (V) | settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.6 | 38.2 | -45.0 | -49.8 | 56.8 | -43.9 | -10.4 | 0.04 | 0.20 | 0.0008 | 98.1 | 1.226 | 209.4 |
+| ss_hot | -5.2 | 42.9 | -47.7 | -52.7 | 56.6 | -43.5 | -16.5 | 0.43 | 0.43 | 0.0010 | 105.4 | 1.076 | 254.4 |
+| ss_cold | -0.7 | 37.2 | -44.2 | -49.6 | 55.7 | -44.5 | -11.6 | 0.41 | 0.41 | 0.0006 | 102.6 | 1.084 | 242.8 |
+| ff_cold | 2.4 | 36.1 | -42.5 | -46.1 | 57.9 | -44.3 | -8.5 | 0.24 | 0.24 | 0.0005 | 93.5 | 1.417 | 167.9 |
+| sf_hot | -3.3 | 42.7 | -46.1 | -51.3 | 57.5 | -43.7 | -14.4 | 0.12 | 0.25 | 0.0009 | 101.2 | 1.076 | 216.0 |
+| fs_cold | 2.9 | 35.1 | -43.2 | -48.0 | 56.8 | -43.9 | -7.9 | 0.11 | 0.36 | 0.0006 | 97.0 | 1.441 | 202.8 |
+| ff_hot_low | -2.3 | 41.5 | -45.5 | -51.5 | 57.2 | -42.6 | -13.4 | 0.25 | 0.25 | 0.0009 | 102.1 | 1.077 | 211.9 |
+| ss_cold_high | 2.1 | 36.4 | -42.5 | -47.2 | 56.7 | -44.5 | -8.7 | 0.14 | 0.25 | 0.0006 | 98.0 | 1.404 | 207.7 |
+| tt_hot | -2.0 | 41.1 | -45.8 | -52.1 | 57.2 | -43.4 | -13.1 | 0.34 | 0.34 | 0.0010 | 100.2 | 1.196 | 215.8 |
+| ss_hot_bcs | -4.7 | 44.5 | -44.5 | -49.3 | 58.6 | -44.6 | -15.9 | 0.58 | 0.58 | 0.0009 | 100.1 | 1.076 | 183.3 |
+| ff_cold_wcs | 3.7 | 32.5 | -45.4 | -51.9 | 55.8 | -43.5 | -7.1 | 0.14 | 0.38 | 0.0009 | 98.0 | 1.473 | 236.6 |
+| ff_cold_wcs_lo8 | 4.1 | 32.2 | -42.0 | -51.7 | 55.8 | -43.4 | -6.6 | 0.14 | 0.38 |  | 99.5 | 1.500 | 236.6 |
+| tt_lo5 | 0.1 | 38.6 | -45.5 | -49.8 | 56.8 | -43.9 | -10.9 | 0.04 | 0.20 |  | 97.7 | 1.205 | 209.4 |
 
 Every block worked at every corner, and every row that holds at the
-crossed corners was met there. The screen level lies inside the detector's
-wide range with at least 1.7 dB at the low end (ss_hot_bcs, -16.3 dBm) and
-2.6 dB at the high end (ff_cold_wcs, -6.6 dBm in the 882 MHz band). The run
-ends in a non-zero exit, because the sign-off command also judges rows there
-that do not hold at the crossed corners: the locked-range screen rows
-(-18 to -8 dBm) read -6.8 and -8.3 dBm at ff_cold_wcs and fs_cold in the
-1818 MHz band and -6.6 and -7.6 dBm in the 882 MHz band, which is the
-finding of design review R19 that the wide range answers, and the two
-tap rows, which hold at tt only, read -7.5 to -5.6 dB elsewhere.
+crossed corners was met there, including device_voltage and
+device_voltage_900 (1.504 and 1.500 V at most, at ff_cold_wcs_lo8). The
+screen level lies inside the detector's wide range (-18 to -4 dBm) with at
+least 1.5 dB at the low end (ss_hot, -16.5 dBm in the 882 MHz band; the
+lowest crossing is ss_hot_bcs at -16.2 dBm in the 1818 MHz band) and 1.9 dB
+at the high end (ff_cold_wcs_lo8, -5.9 dBm in the 1818 MHz band, and 2.5 dB
+at ff_cold_wcs with the rated LO). The run ends in a non-zero exit,
+because the sign-off command also judges rows there that do not hold at the
+crossed corners: the locked-range screen rows (-18 to -8 dBm) read above
+-8 dBm at ff_cold_wcs, ff_cold_wcs_lo8 and, in the 882 MHz band, fs_cold,
+which is the finding of design review R19 that the wide range answers, and
+the tap rows, which hold at tt only, read -7.06 to -6.10 dB elsewhere.
 
 ### 1.3 Mismatch beyond CI
 
