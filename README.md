@@ -454,7 +454,11 @@ record.
 
 `make soa` passed on commit 993b3c2 (extracted core, every other block on
 its schematic): no device was flagged in the transient of either band. The
-table gives each block's largest terminal-pair voltage from that run.
+script of commit b02dc38, which reads the check's switch from the deck's
+last `SWSOA` setting, judged the 1818 MHz run of it again with the same
+result, and the chains of this revision at ff_cold read the same
+device_voltage figures as the CI run. The table gives each block's largest
+terminal-pair voltage from that run.
 
 | Block | 1818 MHz band (V) | Device and pair | 882 MHz band (V) | Device and pair |
 |---|---|---|---|---|
