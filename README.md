@@ -392,7 +392,7 @@ one bench at tt, nominal, alone on the machine except where said.
 | The same in both cmfb benches, with KLU | cmfb | 64 | 54 | phase margin 99.55 and 99.57 deg |
 | KLU in place of Sparse for every transient (the `.noise` decks keep Sparse) | chain | 64.4 | 57.7 | every figure the same to the printed digit |
 
-The core bench's time before is that of README section 1.5 of commit
+The core bench's time before is the one its deck's comment gave at commit
 01b70a1, not a run of this revision. The test-mode bench's stepped record
 now starts 111 ns later than before, so it reads a more settled circuit.
 
