@@ -29,6 +29,7 @@ import sys
 
 import numpy as np
 
+from potter_upmix.netlist import joined
 from potter_upmix.records import RecordError
 from potter_upmix.terminals import device_pair_v
 
@@ -81,16 +82,8 @@ def saved_deck(deck):
 
 def logical_lines(text):
     """Lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    kept = [raw.split(";", 1)[0].rstrip() for raw in text.splitlines()]
+    return joined([line for line in kept if line.strip() and not line.lstrip().startswith("*")])
 
 
 def instance(line):
