@@ -103,7 +103,8 @@ soa: extracted
 # One record a band. A failed run is written into its record, never dropped.
 # PREVIOUS may name an earlier record of the same bench to compare with,
 # e.g. PREVIOUS=build/mismatch/previous.rst after
-# git show d266673:doc/mismatch.rst > build/mismatch/previous.rst.
+# git show 49a5eac:doc/mismatch.rst > build/mismatch/previous.rst, the commit
+# that holds the record of commit d266673.
 mismatch: extracted
 	$(MAKE) --no-print-directory mismatch-record BENCH=chain RECORD=doc/mismatch.rst
 	$(MAKE) --no-print-directory mismatch-record BENCH=chain_900 RECORD=doc/mismatch_900.rst

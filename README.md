@@ -253,7 +253,7 @@ The 1818 MHz record is from commit 5eaf44e, the netlists of this revision
 with both bands, the output stages inside the voltage bound and the idle
 tank held at VSS (`make mismatch-record BENCH=chain RECORD=doc/mismatch.rst
 JOBS=6 PREVIOUS=build/mismatch/previous.rst`, with the record of commit
-d266673 taken from git as the previous one). Over its 60 samples the lower
+d266673 taken from commit 49a5eac, which holds it, as the previous one). Over its 60 samples the lower
 sideband is at most -51.4 dBc, the IF image at most -64.2 dBc, the carrier
 at most -39.8 dBc and the LO2 line at most -37.6 dBc (all at ss_hot), the
 output at least -3.0 dBm at ss_hot, and no run failed. Section 5 of the
