@@ -42,7 +42,10 @@ set terminals = ( $terminals v(xdut.xssb_mixer.gip) v(xdut.xssb_mixer.gin) v(xdu
 set terminals = ( $terminals v(xdut.xssb_mixer_900.gip) v(xdut.xssb_mixer_900.gin) )
 set terminals = ( $terminals v(xdut.xssb_mixer_900.gqp) v(xdut.xssb_mixer_900.gqn) )
 save $terminals
-tran 10p 151.2n 39.9n 10p
+* 30 ns of settling, then one record of two 18 MHz periods. The spectrum
+* reads the record through a Hann window, which keeps the settling envelope
+* of the wanted line out of the lines beside it (potter_upmix/spectrum.py).
+tran 10p 141.2n 29.9n 10p
 wrdata rf_out.txt v(RF_OUT)
 wrdata rf_out_900.txt v(RF_OUT_900)
 set wr_vecnames
@@ -52,25 +55,25 @@ unset wr_vecnames
 unset wr_singlescale
 
 * operating point over the record
-meas tran supply_a avg i(Vsupply) from=40.0889n to=151.2n
-meas tran supply_v avg v(VDD_BENCH) from=40.0889n to=151.2n
-meas tran e_avg avg v(xdut.e) from=40.0889n to=151.2n
-meas tran f_avg avg v(xdut.f) from=40.0889n to=151.2n
-meas tran in_pp pp v(xdut.buf_in) from=40.0889n to=151.2n
+meas tran supply_a avg i(Vsupply) from=30.0889n to=141.2n
+meas tran supply_v avg v(VDD_BENCH) from=30.0889n to=141.2n
+meas tran e_avg avg v(xdut.e) from=30.0889n to=141.2n
+meas tran f_avg avg v(xdut.f) from=30.0889n to=141.2n
+meas tran in_pp pp v(xdut.buf_in) from=30.0889n to=141.2n
 let first_a = 0
 foreach branch $first
   let branch_a = 0
-  meas tran branch_a avg $branch from=40.0889n to=151.2n
+  meas tran branch_a avg $branch from=30.0889n to=141.2n
   let first_a = first_a + abs(branch_a)
 end
 let second_a = 0
 foreach branch $second
   let branch_a = 0
-  meas tran branch_a avg $branch from=40.0889n to=151.2n
+  meas tran branch_a avg $branch from=30.0889n to=141.2n
   let second_a = second_a + abs(branch_a)
 end
-meas tran nr_a avg @n.xdut.xdse.xmn.nsg13_lv_pmos[ids] from=40.0889n to=151.2n
-meas tran buffer_a avg @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] from=40.0889n to=151.2n
+meas tran nr_a avg @n.xdut.xdse.xmn.nsg13_lv_pmos[ids] from=30.0889n to=141.2n
+meas tran buffer_a avg @n.xdut.xbuffer.xm1.nsg13_lv_nmos[ids] from=30.0889n to=141.2n
 let first_stage_ma = first_a * 1000
 let second_stage_ma = second_a * 1000
 let negative_resistance_ma = abs(nr_a) * 1000

@@ -23,7 +23,9 @@ Rtsel4  tsel_s TSEL4 1k
 .control
 save v(xdut.ifi_p) v(xdut.ifi_n) v(xdut.ifq_p) v(xdut.ifq_n) v(xdut.e) v(xdut.f)
 save v(RF_OUT) v(BBI_P) v(BBI_N) v(BBQ_P) v(BBQ_N) v(VDD)
-tran 10p 151.2n 39.9n 10p
+* The record starts 30 ns after the start, where the chain's does, so that
+* the model and the chain read their records at the same place.
+tran 10p 141.2n 29.9n 10p
 wrdata x.txt v(xdut.ifi_p)-v(xdut.ifi_n)
 wrdata y.txt v(xdut.ifq_p)-v(xdut.ifq_n)
 wrdata ef.txt v(xdut.e)-v(xdut.f)

@@ -28,9 +28,12 @@ Rtsel4  tsel_s TSEL4 1k
 
 .control
 save v(RF_OUT) i(Vatest)
-tran 10p 151.2n 39.9n 10p
+* 30 ns of settling, then one record of two 18 MHz periods. The spectrum
+* reads the record through a Hann window, which keeps the settling envelope
+* of the wanted line out of the lines beside it (potter_upmix/spectrum.py).
+tran 10p 141.2n 29.9n 10p
 wrdata rf_out.txt v(RF_OUT)
-meas tran atest_a avg i(Vatest) from=40.0889n to=151.2n
+meas tran atest_a avg i(Vatest) from=30.0889n to=141.2n
 let detector_ua = -atest_a * 1e6
 echo "detector_ua = $&detector_ua"
 .endc

@@ -167,7 +167,11 @@ def run(root, directory, header, netlist, seeded):
     figures["noise_floor_dbc_hz"] = floor - figures["pout_dbm"]
 
     if seeded:
-        lines = spectrum.record_lines(os.path.join(folders["chain"], "rf_out.txt"))
+        # The block runs with LO2 moved by 45 MHz put lines on neighbouring
+        # 9 MHz bins, so the model reads every record through the rectangular
+        # window, and the chain's record is read the same way here. The
+        # chain's own rows read it through the Hann window.
+        lines = spectrum.record_lines(os.path.join(folders["chain"], "rf_out.txt"), "rectangular")
         figures["chain_lsb_dbc"] = spectrum.chain_figures(lines)["lsb_dbc"]
         figures["sideband_error_db"] = abs(figures["lsb_dbc"] - figures["chain_lsb_dbc"])
     return figures

@@ -51,7 +51,8 @@ def netlist_kind(folder):
 
 
 def record_spectrum(folder):
-    return spectrum.record_lines(os.path.join(folder, "rf_out.txt"))
+    """Lines of the chain's record, read as the chain's rows read them."""
+    return spectrum.record_lines(os.path.join(folder, "rf_out.txt"), spectrum.PLAN_1818["window"])
 
 
 def chain_runs(run, corner):
@@ -181,8 +182,10 @@ def save(fig, axes_list, title, path):
 
 def draw_spectrum(run, label, outdir):
     folder = os.path.join(run, "chain", "tt")
-    lines = record_spectrum(folder)
-    frequencies = np.arange(len(lines)) * spectrum.BIN_HZ / 1e6
+    # Every line of the chain is on the 18 MHz grid; the odd bins hold only
+    # the window's spread of the lines beside them.
+    lines = record_spectrum(folder)[::spectrum.bin_of(spectrum.PLAN_1818["grid_mhz"])]
+    frequencies = np.arange(len(lines)) * spectrum.PLAN_1818["grid_mhz"]
     levels = [spectrum.power_dbm(amplitude) for amplitude in lines]
     fig, axes = new_figure()
     axes.vlines(frequencies, -120, levels, linewidth=0.8)

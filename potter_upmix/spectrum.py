@@ -4,10 +4,21 @@
 """Read a transient record and print the lines of the frequency plan.
 
 A record is exactly 1000/9 ns long, so every line of the plan falls on a
-9 MHz bin of a 2048-point grid and a rectangular window reads it exactly.
-The simulator's own time points are resampled onto that grid by cubic
-interpolation, because linear interpolation leaks about -82 dBc at a 10 ps
-step.
+9 MHz bin of a 2048-point grid. The simulator's own time points are
+resampled onto that grid by cubic interpolation, because linear
+interpolation leaks about -82 dBc at a 10 ps step.
+
+The chain's sources all lie on an 18 MHz grid, so its record holds two whole
+periods and every line of the chain falls on an even bin. The chain is read
+through a Hann window: it spreads each line into its two odd neighbours
+only, so an even bin still reads its line exactly, and it keeps the
+wanted line's slowly settling envelope out of the lines beside it. A
+rectangular window leaks that envelope into the carrier bin, one line
+away: in a 700 ns run of the chain deck at tt, nominal, a record that
+started 40 ns after the start read the carrier 1.35 dB and the lower
+sideband 0.7 dB below their levels 500 ns later. The
+ripple's spurs lie 45 MHz from the wanted line, on odd bins beside other
+lines, so the ripple is read through a rectangular window.
 
     python3 -m potter_upmix.spectrum chain rf_out.txt [rf_out_900.txt]
     python3 -m potter_upmix.spectrum chain_900 rf_out_900.txt [rf_out.txt]
@@ -47,9 +58,10 @@ LINES_MHZ = {
 SPURS_MHZ = (1773, 1863)
 BAND_MHZ = (500, 3000)
 
-PLAN_1818 = {"wanted": WANTED_MHZ, "lines": LINES_MHZ, "spurs": SPURS_MHZ, "band": BAND_MHZ}
+PLAN_1818 = {"wanted": WANTED_MHZ, "lines": LINES_MHZ, "spurs": SPURS_MHZ, "band": BAND_MHZ,
+             "window": "hann", "grid_mhz": 18}
 
-# The second harmonic of 882 MHz lies inside the window, so it counts in the
+# The second harmonic of 882 MHz lies inside the band, so it counts in the
 # margin and is also printed apart.
 PLAN_900 = {
     "wanted": 882,
@@ -63,9 +75,16 @@ PLAN_900 = {
     },
     "spurs": (837, 927),
     "band": (300, 3000),
+    "window": "hann",
+    "grid_mhz": 18,
 }
 
-# The idle output is read over the wider of the two windows.
+# The supply ripple puts lines on the odd bins, so the ripple benches read
+# every 9 MHz bin through a rectangular window.
+RIPPLE_1818 = dict(PLAN_1818, window="rectangular", grid_mhz=9)
+RIPPLE_900 = dict(PLAN_900, window="rectangular", grid_mhz=9)
+
+# The idle output is read over the wider of the two bands.
 ISOLATION_BAND_MHZ = (300, 3000)
 
 
@@ -114,19 +133,29 @@ def resample(times, values, start=None):
 #  Lines
 # ------------------------------------------------------------------------------
 
-def amplitudes(samples):
-    """Peak amplitude of every 9 MHz bin of a rectangular-window record."""
+def window_weights(window):
+    """Weights of a periodic window over the record, and their mean."""
+    if window == "rectangular":
+        return np.ones(POINTS), 1.0
+    if window == "hann":
+        return 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(POINTS) / POINTS), 0.5
+    raise ValueError(f"no window named {window}")
+
+
+def amplitudes(samples, window="rectangular"):
+    """Peak amplitude of every 9 MHz bin of a record, through a window."""
     if len(samples) != POINTS:
         raise RecordError(f"a record has {POINTS} points, not {len(samples)}")
-    spectrum = np.abs(np.fft.rfft(samples)) * 2 / POINTS
+    weights, mean = window_weights(window)
+    spectrum = np.abs(np.fft.rfft(samples * weights)) * 2 / POINTS / mean
     spectrum[0] /= 2
     return spectrum
 
 
-def record_lines(path):
+def record_lines(path, window="rectangular"):
     """Peak amplitude of every bin of the last whole record in a wrdata file."""
     times, values = read_record(path)
-    return amplitudes(resample(times, values))
+    return amplitudes(resample(times, values), window)
 
 
 def bin_of(megahertz):
@@ -150,22 +179,24 @@ def worst_dbc(spectrum, lines, wanted=WANTED_MHZ):
     return max(dbc(spectrum, line, wanted) for line in lines)
 
 
-def band_bins(band):
-    low = math.ceil(band[0] * 1e6 / BIN_HZ - 1e-9)
-    high = math.floor(band[1] * 1e6 / BIN_HZ + 1e-9)
-    return range(low, high + 1)
+def band_bins(band, grid_mhz=9):
+    """Bins of the band that lie on the plan's grid (every bin, or every other)."""
+    step = bin_of(grid_mhz)
+    low = math.ceil(band[0] * 1e6 / BIN_HZ / step - 1e-9) * step
+    high = math.floor(band[1] * 1e6 / BIN_HZ / step + 1e-9) * step
+    return range(low, high + 1, step)
 
 
-def wanted_margin_db(spectrum, wanted=WANTED_MHZ, band=BAND_MHZ):
-    """Wanted line over the largest other line in the band."""
+def wanted_margin_db(spectrum, wanted=WANTED_MHZ, band=BAND_MHZ, grid_mhz=9):
+    """Wanted line over the largest other line of the grid in the band."""
     index = bin_of(wanted)
-    others = [spectrum[k] for k in band_bins(band) if k != index]
+    others = [spectrum[k] for k in band_bins(band, grid_mhz) if k != index]
     return db(spectrum[index] / max(others))
 
 
-def isolation_db(spectrum, idle, wanted=WANTED_MHZ):
+def isolation_db(spectrum, idle, wanted=WANTED_MHZ, grid_mhz=9):
     """Selected output's wanted line over the largest line of the idle output."""
-    largest = max(idle[k] for k in band_bins(ISOLATION_BAND_MHZ))
+    largest = max(idle[k] for k in band_bins(ISOLATION_BAND_MHZ, grid_mhz))
     return db(spectrum[bin_of(wanted)] / largest)
 
 
@@ -176,7 +207,7 @@ def power_dbm(amplitude, load=LOAD_OHM):
 def chain_figures(spectrum, plan=PLAN_1818):
     wanted = plan["wanted"]
     figures = {
-        "wanted_margin_db": wanted_margin_db(spectrum, wanted, plan["band"]),
+        "wanted_margin_db": wanted_margin_db(spectrum, wanted, plan["band"], plan["grid_mhz"]),
         "pout_dbm": power_dbm(spectrum[bin_of(wanted)]),
     }
     for name, line in plan["lines"].items():
@@ -184,18 +215,18 @@ def chain_figures(spectrum, plan=PLAN_1818):
     return figures
 
 
-def ripple_figures(spectrum, plan=PLAN_1818):
+def ripple_figures(spectrum, plan=RIPPLE_1818):
     return {
         "spur_dbc": worst_dbc(spectrum, plan["spurs"], plan["wanted"]),
-        "ripple_wanted_margin_db": wanted_margin_db(spectrum, plan["wanted"], plan["band"]),
+        "ripple_wanted_margin_db": wanted_margin_db(spectrum, plan["wanted"], plan["band"], plan["grid_mhz"]),
     }
 
 
 FIGURES = {
     "chain": (chain_figures, PLAN_1818),
-    "ripple": (ripple_figures, PLAN_1818),
+    "ripple": (ripple_figures, RIPPLE_1818),
     "chain_900": (chain_figures, PLAN_900),
-    "ripple_900": (ripple_figures, PLAN_900),
+    "ripple_900": (ripple_figures, RIPPLE_900),
 }
 
 
@@ -206,11 +237,11 @@ def main(argv):
         return 2
     figures, plan = FIGURES[argv[1]]
     try:
-        spectrum = record_lines(in_run_folder(argv[2]))
+        spectrum = record_lines(in_run_folder(argv[2]), plan["window"])
         results = figures(spectrum, plan)
         if len(argv) == 4:
-            idle = record_lines(in_run_folder(argv[3]))
-            results["isolation_db"] = isolation_db(spectrum, idle, plan["wanted"])
+            idle = record_lines(in_run_folder(argv[3]), plan["window"])
+            results["isolation_db"] = isolation_db(spectrum, idle, plan["wanted"], plan["grid_mhz"])
     except RecordError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ import numpy as np
 
 from potter_upmix import spectrum
 
-SETTLE_S = 40e-9
+SETTLE_S = 30e-9
 
 
 def simulator_times(step=10e-12, seed=1):

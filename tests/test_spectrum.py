@@ -14,7 +14,7 @@ from synthetic import simulator_times, write_record
 from potter_upmix import spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SETTLE_S = 40e-9
+SETTLE_S = 30e-9
 TWO_PI = 2 * math.pi
 
 
@@ -22,8 +22,9 @@ TWO_PI = 2 * math.pi
 #  Synthetic records
 # ------------------------------------------------------------------------------
 
-def lines_of(times, values):
-    return spectrum.amplitudes(spectrum.resample(times, values))
+def lines_of(times, values, plan=spectrum.PLAN_1818):
+    """Lines of a record, read through the window that the plan's rows use."""
+    return spectrum.amplitudes(spectrum.resample(times, values), plan["window"])
 
 
 def modulator(times, gain_error=0.0, phase_error=0.0, sign=1.0, amplitude=0.28):
@@ -115,8 +116,49 @@ def test_worst_spur_in_both_orders(lower, upper):
     tone = (np.cos(TWO_PI * 1818e6 * times)
             + lower * np.cos(TWO_PI * 1773e6 * times)
             + upper * np.cos(TWO_PI * 1863e6 * times))
-    measured = spectrum.ripple_figures(lines_of(times, tone))
+    measured = spectrum.ripple_figures(lines_of(times, tone, spectrum.RIPPLE_1818))
     assert measured["spur_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+#  Windows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("plan", [spectrum.PLAN_1818, spectrum.PLAN_900])
+def test_every_chain_line_lies_on_an_even_bin(plan):
+    """The Hann window reads a line exactly only on the 18 MHz grid."""
+    assert plan["window"] == "hann" and plan["grid_mhz"] == 18
+    for line in [plan["wanted"], *plan["lines"].values()]:
+        assert spectrum.bin_of(line) % 2 == 0
+
+
+def test_settling_envelope_stays_out_of_the_lines_beside_it():
+    """A wanted line still settling by 1 % with a 40 ns time constant."""
+    times = simulator_times()
+    tone = (1 - 0.01 * np.exp(-times / 40e-9)) * np.cos(TWO_PI * 1818e6 * times)
+    samples = spectrum.resample(times, tone)
+    rectangular = spectrum.chain_figures(spectrum.amplitudes(samples, "rectangular"))
+    hann = spectrum.chain_figures(spectrum.amplitudes(samples, "hann"))
+    assert rectangular["carrier_dbc"] > -72
+    assert hann["carrier_dbc"] < -78
+    assert hann["lsb_dbc"] < -95
+    assert hann["pout_dbm"] == pytest.approx(10 * math.log10(1 / 2 / 50 / 1e-3), abs=0.02)
+
+
+def test_ripple_keeps_the_lower_sideband_out_of_the_spur_beside_it():
+    """At 882 MHz the 927 MHz spur is one bin from the 918 MHz sideband."""
+    times = simulator_times()
+    tone = np.cos(TWO_PI * 882e6 * times) + 0.01 * np.cos(TWO_PI * 918e6 * times)
+    measured = spectrum.ripple_figures(lines_of(times, tone, spectrum.RIPPLE_900), spectrum.RIPPLE_900)
+    assert measured["spur_dbc"] < -80
+    through_hann = spectrum.ripple_figures(spectrum.amplitudes(spectrum.resample(times, tone), "hann"),
+                                           spectrum.RIPPLE_900)
+    assert through_hann["spur_dbc"] > -50
+
+
+def test_unknown_window_is_refused():
+    with pytest.raises(ValueError):
+        spectrum.amplitudes(np.zeros(spectrum.POINTS), "flat")
 
 
 # ------------------------------------------------------------------------------
