@@ -174,10 +174,14 @@ passives, listed below.
 2.1 Frequency plan
 ------------------
 
-Every line is read from one record of exactly 1000/9 ns that starts after
-40 ns of settling. The record is resampled onto 2048 points, so each line of
-the plan falls on a 9 MHz bin and a rectangular window reads it exactly. The
-table gives the lines that the results use.
+Every line is read from one record of exactly 1000/9 ns, two periods of the
+18 MHz grid on which every source of the chain lies. The record is resampled
+onto 2048 points, so each line of the plan falls on a 9 MHz bin. The chain
+and screen benches start their record after 30 ns of settling and read it
+through a Hann window, which reads each line of the 18 MHz grid exactly and
+keeps the wanted line's settling envelope out of the lines beside it; the
+ripple benches start after 40 ns and read every 9 MHz bin through a
+rectangular window. The table gives the lines that the results use.
 
 .. list-table::
    :header-rows: 1

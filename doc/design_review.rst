@@ -359,3 +359,36 @@ and the run or row that covers each finding.
      - The 1818 MHz record was run on the final netlists and compared
        sample by sample with the record of commit d266673.
      - ``doc/mismatch.rst`` sections 4 and 5; README section 1.3
+
+6. Review of the chain's record
+===============================
+
+The chain's record was checked against long runs of the same deck, after
+the step and settling variants of README section 1.5 had moved the lower
+sideband and carrier by about 1 dB with the record's start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S3
+     - The chain benches read a record that starts 40 ns after the start,
+       while the bias of the transconductors, the LO2 gate bias and the
+       common-mode loop settle for about 200 ns. Through a rectangular
+       window the wanted line's settling envelope leaked into the carrier
+       and the lower sideband, which read 1.35 and 0.7 dB below their
+       settled levels at tt, nominal.
+     - Minor
+     - The chain and screen records are read through a Hann window over
+       two whole 18 MHz periods and start 30 ns after the start (failure
+       note 1.46). The ripple benches, whose spurs lie one bin from other
+       lines, keep the rectangular window.
+     - README section 1.5 (long runs at tt and ss_hot at 1818 MHz and at tt at 882 MHz);
+       ``tests/test_spectrum.py`` (a settling line read through both
+       windows)
+

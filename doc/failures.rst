@@ -513,3 +513,21 @@ is now taken from nproc and the configurations run one after the other.
 With the new 882 MHz output stage the screen baseband of 0.141 Vpp gave
 -7.89 dBm at ff_cold, above the -8 dBm end of the locked range. The band is
 now screened at 0.131 Vpp.
+
+1.46 Chain figures read before the circuit settled
+--------------------------------------------------
+
+The chain benches read one record that started 40 ns after the start,
+through a rectangular window. The transconductors' bias node (8 pF, about
+40 ns), the LO2 gate bias and the common-mode loop settle for about 200 ns
+after the LOs start, and the output's envelope settles with them by about
+0.01 dB. A rectangular window leaks that envelope of the wanted line into
+the lines one and two 18 MHz steps away, the carrier and the lower
+sideband, so at tt the nominal lower sideband read 0.7 dB and the carrier
+1.35 dB below their levels in a record 500 ns later (a 700 ns run of the
+chain deck), and both moved by up to 1 dB with the record's start or the
+step. The chain and screen benches now read their record through a Hann
+window, which spreads each line only into the odd bins beside it, and start
+the record 30 ns after the start. They then read the margin, output, lower
+sideband and im3 within 0.03 dB of the settled record at tt and ss_hot at
+1818 MHz and at tt at 882 MHz (README section 1.5).

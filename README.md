@@ -357,15 +357,15 @@ time points of the last 111.1 ns.
 | time function | 10 | 80 | 11,132 | tt | 35.13 | 1.62 | -55.61 | -49.75 | -54.70 |
 | time function | 10 | 80 | 11,131 | ss_hot | 41.21 | -2.77 | -54.65 | -50.83 | -54.76 |
 
-The adopted variant, the time function at 10 ps and 40 ns, has 30 % fewer
+The variant adopted then, the time function at 10 ps and 40 ns, has 30 % fewer
 time points than the committed PWL at 10 ps. Against the committed bench
 it moves the margin, output, im3 and carrier by 0.09 dB or less at both
 corners and the lower sideband by 0.22 dB at tt and 0.09 dB at ss_hot,
 towards the 5 ps reference (-56.56 and -55.42 dBc). The IF image and LO2
 lines of the nominal netlist (below -80 dBc, not in the table) sit at the
 simulator's floor and move by several dB with any change. The bound of
-0.1 dB on every row is therefore not met for the lower sideband at tt. A
-cut of a third was not reached: a larger step or a shorter settling moves
+0.1 dB on every row was therefore not met for the lower sideband at tt. A
+cut of a third was not reached then: a larger step or a shorter settling moves
 the lower sideband and carrier by 1 dB or more. The lower sideband and the
 carrier also move by about 1 dB between records that start at 30, 40 and
 80 ns after the start, with either source, so those two figures carry about
@@ -373,6 +373,87 @@ carrier also move by about 1 dB between records that start at 30, 40 and
 bench reads DC only and now steps 40 ps, which moved its figure from 0.786
 to 0.782 % and its control from 0.036 to 0.037 % at tt with the PWL
 sources (0.786 and 0.039 % with the time function).
+
+The variants above were all read from records that had not settled. Long
+runs of the chain deck, 700 ns at tt and 400 ns at ss_hot in the 1818 MHz
+band and 400 ns at tt in the 882 MHz band (nominal, the netlists of commit
+d9db284), show that the transconductors' bias node IB_VI (8 pF, about
+40 ns), the LO2 gate bias and the common-mode loop drift for about 200 ns
+after the LOs start, and that the output's envelope settles with them by
+about 0.01 dB. A rectangular window leaks that envelope of the wanted line
+into the lines one and two 18 MHz steps away, the carrier and the lower
+sideband. That is why a larger step, a shorter settling or a record placed
+elsewhere moved those two figures by about 1 dB: the bench read them 0.7
+and 1.35 dB below their settled levels at tt (failure note 1.46).
+
+The chain's lines are now read through a Hann window over the same two
+18 MHz periods (`potter_upmix/spectrum.py`). Every line of the chain lies on
+an even 9 MHz bin, and the window spreads each line only into its two odd
+neighbours, so an even bin still reads its line exactly, while the settling
+envelope stays out of the lines beside the wanted one. The margin and
+isolation figures take their largest other line from the even bins. The
+record then starts 30 ns after the start. The screen benches, which print
+the chain's figures, take the same window and record. The ripple benches
+keep the rectangular window and their 40 ns, because their spurs lie on
+odd bins beside other lines (at 882 MHz the 927 MHz spur is one bin from
+the 918 MHz sideband). The model's block runs also start their record at
+30 ns, where the chain's starts, but the model reads every record through
+the rectangular window, because its runs with LO2 moved by 45 MHz put lines
+on neighbouring bins; model_agreement therefore compares the model with the
+chain's record read through the rectangular window too, so that both read
+the same unsettled record the same way. The model bench of commit 19d59db
+at tt gave model_agreement 0.60, 0.30 and 0.11 dB over its three samples
+(at most 2 dB) and model_lsb -55.9 dBc.
+
+The table gives the figures of the bench of commit d9db284 (rectangular
+window, record from 40 ns) and of the new one of commit 19d59db (Hann
+window, record from 30 ns), each from `signoff sim` of its bench at the
+corner named, nominal, against the
+settled reading: the Hann window over the last record of the long run,
+which starts 589 ns (tt, 1818 MHz) or 289 ns after the start.
+
+| Band | Corner | Reading | Margin (dB) | pout (dBm) | lsb (dBc) | im3 (dBc) | carrier (dBc) |
+|---|---|---|---|---|---|---|---|
+| 1818 MHz | tt | d9db284 | 35.72 | 1.77 | -56.67 | -50.08 | -56.46 |
+| 1818 MHz | tt | 19d59db | 35.75 | 1.77 | -55.98 | -49.94 | -55.06 |
+| 1818 MHz | tt | settled | 35.75 | 1.76 | -55.95 | -49.95 | -55.10 |
+| 1818 MHz | ss_hot | d9db284 | 41.91 | -2.53 | -55.56 | -51.19 | -55.87 |
+| 1818 MHz | ss_hot | 19d59db | 41.87 | -2.53 | -54.91 | -50.98 | -54.59 |
+| 1818 MHz | ss_hot | settled | 41.88 | -2.54 | -54.90 | -50.99 | -54.83 |
+| 882 MHz | tt | d9db284 | 38.16 | 0.56 | -44.95 | -49.84 | -62.69 |
+| 882 MHz | tt | 19d59db | 38.17 | 0.56 | -45.16 | -49.63 | -64.64 |
+| 882 MHz | tt | settled | 38.16 | 0.55 | -45.16 | -49.63 | -66.03 |
+
+The new bench reads the margin, output, lower sideband and im3 within
+0.03 dB of the settled record. The carrier still carries a ringing that
+decays over about 150 ns: 0.04 dB at tt, 0.25 dB at ss_hot and 1.4 dB at
+882 MHz, where the nominal carrier is 66 dB down, which as a vector is
+below -80 dBc against the wanted line. The nominal LO2 line (-74 to
+-79 dBc) and the image lines (below -100 dBc) lie near the simulator's
+floor and move by up to 1.5 dB between records. The aim of moving no row's
+figure by more than 0.1 dB is therefore met against the settled reading
+for every figure but the carrier and those floor lines, and not against
+the bench of d9db284, whose nominal lower sideband and carrier were 0.7 and
+1.4 dB optimistic at tt. With mismatch the lines sit at -40 dBc or above, where
+a vector below -80 dBc moves them by 0.1 dB or less.
+
+Run time of the chain deck, both variants started together (four runs at
+once, on an otherwise idle machine with eight cores), against the bench
+with the PWL LO sources of commit 8d06e4d and Sparse, record from 40 ns,
+on the same netlists:
+
+| Corner | PWL, Sparse, 40 ns settling (s) | Time function, KLU, 30 ns settling (s) | Cut |
+|---|---|---|---|
+| tt | 197 | 124 | 37 % |
+| ss_hot | 205 | 139 | 32 % |
+
+The cut is 35 % over both runs, a third at tt and just under it at ss_hot.
+A step limit of 13 to 21 ps, each a quarter LO2 period over a whole number
+of steps, saved no time: 262 ns of the chain took 198 to 206 s at every
+limit, because the truncation error holds the step near 17 ps and each
+step then needs more iterations. This machine runs the chain about 2.2
+times slower than the one on which the earlier times of this section were
+taken (128 s of one thread at tt for the committed deck, against 58 s).
 
 The band-change bench runs with the LOs and baseband quiet at a 2 ns step
 and takes 22 s of one thread at tt.
@@ -581,6 +662,14 @@ The model's noise floor is an estimate from `.noise` at the operating point
 with every switch half on. It leaves out the noise that the mixers fold from
 baseband and IF, so the real floor is higher.
 
+The chain's record starts 30 ns after the start, while the nominal carrier
+still rings for about 150 ns: it reads up to 0.25 dB off its settled level
+at 1818 MHz and 1.4 dB at 882 MHz, where it is 66 dB down (section 1.5).
+The model, the ripple benches and the records of sections 1.2 and 1.3 and
+of the mismatch documents were read through the rectangular window, the
+earlier ones from 40 ns, so their nominal lower sideband and carrier can
+sit up to 1.4 dB below the settled levels.
+
 The model reads its paths with LO2 45 MHz off the plan and takes the
 geometric mean of the two readings, which is exact only where the gain's
 logarithm is straight over that span. The harmonic path through the third
@@ -603,3 +692,7 @@ schematic and holds Magic's capacitance. DRC and LVS are run on the GDS.
 The spectrum measurement resamples the simulator's time points onto the
 2048-point grid of a 1000/9 ns record by cubic interpolation. Linear
 interpolation leaked about -82 dBc from a pure tone at a 10 ps step.
+The chain's records are read through a Hann window, which keeps the wanted
+line's settling envelope out of the carrier and sideband beside it; the
+ripple's records, whose spurs lie on odd bins beside other lines, through a
+rectangular one (section 1.5).
