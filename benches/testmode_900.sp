@@ -42,6 +42,13 @@ Rtsel2  tsel2_s TSEL2 1k
 Rtsel3  tsel3_s TSEL3 1k
 Rtsel4  tsel4_s TSEL4 1k
 
+* The bench reads DC averaged over whole LO1 periods, so the truncation error
+* may be looser than the chain's: trtol 25 in place of 7 lets the step grow
+* towards its 40 ps limit, which took 40 to 60 % off the run and moved the
+* shift by 0.003 % or less and the control by 0.012 % or less at each
+* locked corner (README section 1.5).
+.option trtol=25
+
 .control
 * bias outputs
 set branches = ( @n.xdut.xbias.xmpc1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpc2.nsg13_lv_pmos[ids] )

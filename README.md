@@ -54,21 +54,22 @@ frequency plan, test mode, results, curves and power by block of the
 1818 MHz band in one place.
 
 The tables give each row at the four locked corners, from the CI run of
-commit 5eaf44e (`.ci/run` on a fresh clone with an empty HOME and a copy of
-the shared folder beside it, pinned to two cores, 5,882 s of wall time and
-11,569 s of user time), which ended in `SIGNOFF PASS` for both
-configurations with all three planted faults of the IP and the layout fault
-of the core caught. Rows with mismatch give the worst of six fixed-seed
-samples, and the model's rows the worst of its three. The first stage
+commit a92045a (`.ci/run` on a fresh clone with an empty HOME and nothing
+beside it, so the lock check said N/A, on eight cores: 2,739 s of wall time
+and 19,188 s of user time on a machine that runs the chain about 2.2 times
+slower than the one of the earlier CI runs, section 1.5), which ended in
+`SIGNOFF PASS` for both configurations with all three planted faults of the
+IP and the layout fault of the core caught. Rows with mismatch give the
+worst of six fixed-seed samples, and the model's rows the worst of its
+three. The chain and screen rows read their record through the Hann window
+from 30 ns (section 1.5), so their nominal lower sideband and carrier sit
+up to 1.4 dB above the figures of earlier runs. The first stage
 (`upconverter`) is drawn, and every bench that holds the whole top
 simulates its extraction with the parallel fingers merged (`make
 extracted`); every other block is simulated on its schematic with estimated
 wire loads, and the detector and cmfb benches hold no drawn block. The
 detector_hot row is held at ff_cold's process and passives at 1.08 V and
-105 C, so its figure stands under ff_cold. `signoff/pending` is empty. The
-later commits change documents, the crossed corners, the voltage-bound
-target's script, and the reading of a device's terminal-pair voltage,
-which was moved into one function with the same results in the tests.
+105 C, so its figure stands under ff_cold. `signoff/pending` is empty.
 
 The table gives the 1818 MHz band.
 
@@ -77,15 +78,15 @@ The table gives the 1818 MHz band.
 | function_tt: 1818 MHz line above every other line from 0.5 to 3 GHz, typical (dB) | at least 20 | 35.7 |  |  |  | extracted core |
 | function: 1818 MHz line above every other line from 0.5 to 3 GHz (dB) | at least 20 | 35.7 | 41.9 | 37.3 | 33.1 | extracted core |
 | pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.77 | -2.52 | 1.31 | 3.19 | extracted core |
-| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.4 | -51.6 | -57.1 | -50.6 | extracted core |
-| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -66.5 | -64.5 | -68.1 | -67.3 | extracted core |
-| im3: Third-order product at 1746 MHz (dBc) | at most -35 | -50.1 | -51.2 | -49.4 | -48.0 | extracted core |
-| carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.8 | -39.8 | -39.6 | -40.3 | extracted core |
-| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.5 | -38.5 | -39.6 | -40.4 | extracted core |
+| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.0 | -51.1 | -56.2 | -50.3 | extracted core |
+| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -66.6 | -64.6 | -68.2 | -67.5 | extracted core |
+| im3: Third-order product at 1746 MHz (dBc) | at most -35 | -49.9 | -51.0 | -49.3 | -47.9 | extracted core |
+| carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.6 | -39.7 | -39.5 | -40.2 | extracted core |
+| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.7 | -38.6 | -39.7 | -40.6 | extracted core |
 | supply_spur: Spurs at 1773 and 1863 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -45.1 | -44.8 | -45.8 | -44.5 | extracted core |
 | power: Supply power at typical (mW) | at most 50 | 30.9 |  |  |  | extracted core |
 | isolation_1818: 1818 MHz band selected: wanted line over the largest line at RF_OUT_900, 0.3 to 3 GHz (dB) | at least 40 | 63.2 | 62.8 | 61.7 | 63.0 | extracted core |
-| device_voltage: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 1818 MHz band (V) | at most 1.6 | 1.211 | 1.077 | 1.101 | 1.378 | extracted core |
+| device_voltage: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 1818 MHz band (V) | at most 1.6 | 1.213 | 1.077 | 1.102 | 1.380 | extracted core |
 | detector: Detector error, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.113 | 0.291 | 0.273 | 0.298 | schematic |
 | detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.391 | schematic |
 | detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.165 | 0.291 | 0.428 | 0.298 | schematic |
@@ -96,11 +97,11 @@ The table gives the 1818 MHz band.
 | ringdown: Negative-resistance stage, LO and baseband quiet: output envelope 5 ns after a kick over that 1 ns after | at most 0.5 | 0.0012 | 0.0015 | 0.0014 | 0.0014 | extracted core |
 | screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -14.9 | -10.6 | -8.96 | extracted core |
 | screen_margin: Output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.4 | -14.9 | -10.6 | -8.96 | extracted core |
-| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 0.172 |  |  |  | model and extracted core |
-| model_lsb: Model's lower sideband at tt, nominal, from block runs of the extracted core (dBc) | at most -40 | -56.7 |  |  |  | model and extracted core |
-| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.4 | -51.6 | -57.1 | -50.6 | extracted core |
-| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 | -66.5 | -64.5 | -68.1 | -67.3 | extracted core |
-| adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed | -47.3 |  |  |  | model and extracted core |
+| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 0.601 |  |  |  | model and extracted core |
+| model_lsb: Model's lower sideband at tt, nominal, from block runs of the extracted core (dBc) | at most -40 | -55.9 |  |  |  | model and extracted core |
+| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.0 | -51.1 | -56.2 | -50.3 | extracted core |
+| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 | -66.6 | -64.6 | -68.2 | -67.5 | extracted core |
+| adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed | -47.4 |  |  |  | model and extracted core |
 
 The table gives the 882 MHz band.
 
@@ -108,13 +109,13 @@ The table gives the 882 MHz band.
 |---|---|---|---|---|---|---|
 | function_900_tt: 882 MHz line above every other line from 0.3 to 3 GHz, typical (dB) | at least 20 | 38.2 |  |  |  | extracted core |
 | function_900: 882 MHz line above every other line from 0.3 to 3 GHz (dB) | at least 20 | 38.2 | 42.9 | 37.2 | 36.1 | extracted core |
-| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.561 | -5.24 | -0.699 | 2.41 | extracted core |
-| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 | -43.9 | -46.3 | -43.7 | -41.6 | extracted core |
-| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 | -43.9 | -46.3 | -43.7 | -41.6 | extracted core |
-| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 | -81.5 | -77.7 | -77.8 | -78.6 | extracted core |
-| carrier_900: Carrier and twice LO1 at 900 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.9 | -40.7 | -39.9 | -40.8 | extracted core |
-| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 | -47.6 | -48.0 | -48.9 | -44.2 | extracted core |
-| im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.8 | -52.7 | -49.6 | -46.1 | extracted core |
+| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.562 | -5.23 | -0.698 | 2.41 | extracted core |
+| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 | -44.1 | -46.7 | -43.9 | -41.7 | extracted core |
+| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 | -44.1 | -46.7 | -43.9 | -41.7 | extracted core |
+| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 | -81.7 | -77.9 | -77.9 | -78.9 | extracted core |
+| carrier_900: Carrier and twice LO1 at 900 MHz, with mismatch, 6 samples (dBc) | at most -30 | -41.0 | -40.8 | -40.0 | -40.9 | extracted core |
+| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 | -47.1 | -47.5 | -48.0 | -43.7 | extracted core |
+| im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.6 | -52.3 | -49.3 | -46.0 | extracted core |
 | supply_spur_900: Spurs at 837 and 927 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.9 | -43.5 | -44.5 | -44.3 | extracted core |
 | power_900: Supply power at typical, 882 MHz band (mW) | at most 50 | 37.0 |  |  |  | extracted core |
 | isolation_900: 882 MHz band selected: wanted line over the largest line at RF_OUT, 0.3 to 3 GHz (dB) | at least 40 | 56.8 | 56.6 | 55.7 | 57.9 | extracted core |
@@ -506,6 +507,64 @@ The core's 24 runs took 571 s. No run of this revision on eight cores was
 made. The same CI run of commit 01b70a1 took 228 CPU-minutes on eight cores
 against 220 pinned to two, so eight cores should add only a few percent of
 user time.
+
+The whole CI run of commit a92045a, on a fresh clone with an empty HOME and
+nothing beside it, on eight cores, took 2,739 s of wall time (45.6 minutes)
+and 19,188 s of user time, and ended in `SIGNOFF PASS` for both
+configurations. It ran on a machine that runs the chain about 2.2 times
+slower than the one of the runs above: 128 s of one thread at tt for the
+chain deck of commit d9db284, against 57.7 s there. The installs, tests,
+layout builds, extraction and the core's configuration took about 210 s,
+the IP's rows 2,262 s and its three planted faults 268 s. The table gives
+the wall time of each bench's runs in the IP's configuration, eight at a
+time.
+
+| Bench | Runs | Sum (s) | Mean (s) |
+|---|---|---|---|
+| chain_900 | 28 | 3995 | 143 |
+| chain | 28 | 3546 | 127 |
+| model (with its own two simulations at a time) | 4 | 2081 | 520 |
+| testmode | 4 | 1759 | 440 |
+| testmode_900 | 4 | 1566 | 392 |
+| screen, screen_900 | 8 | 1424 | 178 |
+| ripple, ripple_900 | 8 | 1082 | 135 |
+| cmfb, cmfb_900 | 8 | 1022 | 128 |
+| detector, detector_900 | 9 | 775 | 86 |
+| ringdown, ringdown_900, band_settle | 12 | 287 | 24 |
+
+On this machine neither CI's 30-minute aim on eight cores nor its
+12,000 s bar on user time is met. The chain alone is not a fair scale for
+the whole run, because the two machines slow down differently under load.
+The CI run of commit 5eaf44e ran the same benches, with chain and screen
+runs 7 % longer, on two cores of the earlier machine, and this run took
+1.66 times its user time (19,188 s against 11,569 s), so this machine is
+about 1.7 times slower over the whole run. On the earlier machine this run
+would take about 11,200 s of user time and about 27 minutes on eight cores;
+neither was run there, and the margin under 12,000 s is thin.
+
+The test-mode benches then took 17 % of that user time. They read DC
+averaged over whole LO1 periods, and their step sat near 17 ps, held by
+the truncation error and not by its 40 ps limit. With the truncation
+tolerance `trtol` at 25 in place of ngspice's 7, both decks of that run,
+run alone at each corner (six at a time), gave the figures of the table.
+
+| Bench | Corner | Shift, trtol 7 (%) | Shift, trtol 25 (%) | Control, trtol 7 (%) | Control, trtol 25 (%) | Time, trtol 25 (s) |
+|---|---|---|---|---|---|---|
+| testmode | tt | 0.7857 | 0.7880 | 0.0441 | 0.0384 | 118 |
+| testmode | ss_hot | 0.7829 | 0.7838 | 0.0684 | 0.0718 | 120 |
+| testmode | ss_cold | 0.8461 | 0.8468 | 0.0577 | 0.0595 | 125 |
+| testmode | ff_cold | 0.8508 | 0.8511 | 0.0165 | 0.0169 | 169 |
+| testmode_900 | tt | 0.7838 | 0.7867 | 0.0416 | 0.0474 | 206 |
+| testmode_900 | ss_hot | 0.7802 | 0.7832 | 0.0808 | 0.0689 | 194 |
+| testmode_900 | ss_cold | 0.8427 | 0.8457 | 0.0596 | 0.0608 | 202 |
+| testmode_900 | ff_cold | 0.8496 | 0.8522 | 0.0162 | 0.0271 | 214 |
+
+The trtol 7 figures are those of the CI run. Run alone at ss_hot with
+trtol 7 the two decks took 306 and 313 s, so the looser tolerance takes 40
+to 60 % off each run. It moves every shift by 0.003 % or less against the
+1 % limit and every control by 0.012 % or less against the 0.1 % limit,
+and both benches now run with it. The chain keeps ngspice's tolerance,
+because its step is held by its 10 ps limit.
 
 ### 1.6 Layout builds at once
 
