@@ -531,3 +531,16 @@ window, which spreads each line only into the odd bins beside it, and start
 the record 30 ns after the start. They then read the margin, output, lower
 sideband and im3 within 0.03 dB of the settled record at tt and ss_hot at
 1818 MHz and at tt at 882 MHz (README section 1.5).
+
+1.47 CI over its time aims on a slower machine
+----------------------------------------------
+
+The CI run of commit a92045a passed but took 45.6 minutes on eight cores
+and 19,188 s of user time, on a machine that then ran the chain deck in
+128 s of one thread against 57.7 s on the machine of the earlier CI runs.
+The test-mode benches took 17 % of that time with their step held near
+17 ps by the truncation error. They now run with trtol 25, which moved
+their figures by 0.012 % or less. The next CI run took 30.7 minutes and
+12,731 s, still just over the 30-minute aim and the 12,000 s bar, while
+every unchanged bench also ran about 1.45 times faster than an hour
+before, so the machine's own speed moved by more than the remaining miss.

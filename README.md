@@ -54,12 +54,13 @@ frequency plan, test mode, results, curves and power by block of the
 1818 MHz band in one place.
 
 The tables give each row at the four locked corners, from the CI run of
-commit a92045a (`.ci/run` on a fresh clone with an empty HOME and nothing
-beside it, so the lock check said N/A, on eight cores: 2,739 s of wall time
-and 19,188 s of user time on a machine that runs the chain about 2.2 times
-slower than the one of the earlier CI runs, section 1.5), which ended in
-`SIGNOFF PASS` for both configurations with all three planted faults of the
-IP and the layout fault of the core caught. Rows with mismatch give the
+commit 87cc9b1 (`.ci/run` on a fresh clone with an empty HOME and nothing
+beside it, so the lock check said N/A, on eight cores: 1,840 s of wall time
+and 12,731 s of user time, section 1.5), which ended in `SIGNOFF PASS` for
+both configurations with all three planted faults of the IP and the layout
+fault of the core caught. The CI run of commit a92045a before it gave the
+same figures in every row but the four test-mode rows, whose benches
+changed in between. Rows with mismatch give the
 worst of six fixed-seed samples, and the model's rows the worst of its
 three. The chain and screen rows read their record through the Hann window
 from 30 ns (section 1.5), so their nominal lower sideband and carrier sit
@@ -91,8 +92,8 @@ The table gives the 1818 MHz band.
 | detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.391 | schematic |
 | detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.165 | 0.291 | 0.428 | 0.298 | schematic |
 | detector_tap: Squarer gate swing per volt of RF_OUT at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.35 |  |  |  | schematic |
-| testmode: Largest bias-current shift on entering and leaving test mode within one record (%) | at most 1 | 0.786 | 0.783 | 0.846 | 0.851 | extracted core |
-| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.044 | 0.068 | 0.058 | 0.017 | extracted core |
+| testmode: Largest bias-current shift on entering and leaving test mode within one record (%) | at most 1 | 0.788 | 0.784 | 0.847 | 0.851 | extracted core |
+| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.038 | 0.072 | 0.059 | 0.017 | extracted core |
 | cmfb: Phase margin of the common-mode loop at E and F (deg) | at least 45 | 99.6 | 106.8 | 104.3 | 95.2 | schematic |
 | ringdown: Negative-resistance stage, LO and baseband quiet: output envelope 5 ns after a kick over that 1 ns after | at most 0.5 | 0.0012 | 0.0015 | 0.0014 | 0.0014 | extracted core |
 | screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -14.9 | -10.6 | -8.96 | extracted core |
@@ -124,8 +125,8 @@ The table gives the 882 MHz band.
 | detector_900: Detector error at 882 MHz, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.036 | 0.431 | 0.413 | 0.242 | schematic |
 | detector_900_wide: Detector error at 882 MHz, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.201 | 0.431 | 0.413 | 0.242 | schematic |
 | detector_900_tap: Squarer gate swing per volt of RF_OUT_900 at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.83 |  |  |  | schematic |
-| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 | 0.784 | 0.780 | 0.843 | 0.850 | extracted core |
-| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.042 | 0.081 | 0.060 | 0.016 | extracted core |
+| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 | 0.787 | 0.783 | 0.846 | 0.852 | extracted core |
+| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.047 | 0.069 | 0.061 | 0.027 | extracted core |
 | ringdown_900: 882 MHz negative-resistance stage, LO and baseband quiet: envelope 10 ns after a kick over that 2 ns after | at most 0.5 | 0.0008 | 0.0010 | 0.0006 | 0.0005 | extracted core |
 | cmfb_900: Phase margin of the common-mode loop at E9 and F9 (deg) | at least 45 | 98.1 | 105.4 | 102.6 | 93.5 | schematic |
 | screen_range_900: 882 MHz output at its gain-screen baseband (0.131 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -16.5 | -11.6 | -8.51 | extracted core |
@@ -452,9 +453,10 @@ The cut is 35 % over both runs, a third at tt and just under it at ss_hot.
 A step limit of 13 to 21 ps, each a quarter LO2 period over a whole number
 of steps, saved no time: 262 ns of the chain took 198 to 206 s at every
 limit, because the truncation error holds the step near 17 ps and each
-step then needs more iterations. This machine runs the chain about 2.2
-times slower than the one on which the earlier times of this section were
-taken (128 s of one thread at tt for the committed deck, against 58 s).
+step then needs more iterations. These runs took longer than the earlier
+times of this section (128 s of one thread at tt for the deck of d9db284,
+against 57.7 s), because they ran on another machine, whose speed also
+varied during the day (below).
 
 The band-change bench runs with the LOs and baseband quiet at a 2 ns step
 and takes 22 s of one thread at tt.
@@ -509,38 +511,26 @@ against 220 pinned to two, so eight cores should add only a few percent of
 user time.
 
 The whole CI run of commit a92045a, on a fresh clone with an empty HOME and
-nothing beside it, on eight cores, took 2,739 s of wall time (45.6 minutes)
-and 19,188 s of user time, and ended in `SIGNOFF PASS` for both
-configurations. It ran on a machine that runs the chain about 2.2 times
-slower than the one of the runs above: 128 s of one thread at tt for the
-chain deck of commit d9db284, against 57.7 s there. The installs, tests,
+nothing beside it, on eight cores of the machine of this section's chain
+timings, took 2,739 s of wall time (45.6 minutes) and 19,188 s of user time,
+and ended in `SIGNOFF PASS` for both configurations. The installs, tests,
 layout builds, extraction and the core's configuration took about 210 s,
 the IP's rows 2,262 s and its three planted faults 268 s. The table gives
 the wall time of each bench's runs in the IP's configuration, eight at a
-time.
+time, for that run and for the CI run of commit 87cc9b1 below.
 
-| Bench | Runs | Sum (s) | Mean (s) |
-|---|---|---|---|
-| chain_900 | 28 | 3995 | 143 |
-| chain | 28 | 3546 | 127 |
-| model (with its own two simulations at a time) | 4 | 2081 | 520 |
-| testmode | 4 | 1759 | 440 |
-| testmode_900 | 4 | 1566 | 392 |
-| screen, screen_900 | 8 | 1424 | 178 |
-| ripple, ripple_900 | 8 | 1082 | 135 |
-| cmfb, cmfb_900 | 8 | 1022 | 128 |
-| detector, detector_900 | 9 | 775 | 86 |
-| ringdown, ringdown_900, band_settle | 12 | 287 | 24 |
-
-On this machine neither CI's 30-minute aim on eight cores nor its
-12,000 s bar on user time is met. The chain alone is not a fair scale for
-the whole run, because the two machines slow down differently under load.
-The CI run of commit 5eaf44e ran the same benches, with chain and screen
-runs 7 % longer, on two cores of the earlier machine, and this run took
-1.66 times its user time (19,188 s against 11,569 s), so this machine is
-about 1.7 times slower over the whole run. On the earlier machine this run
-would take about 11,200 s of user time and about 27 minutes on eight cores;
-neither was run there, and the margin under 12,000 s is thin.
+| Bench | Runs | Sum, a92045a (s) | Mean, a92045a (s) | Sum, 87cc9b1 (s) | Mean, 87cc9b1 (s) |
+|---|---|---|---|---|---|
+| chain_900 | 28 | 3995 | 143 | 3093 | 110 |
+| chain | 28 | 3546 | 127 | 2452 | 88 |
+| model (with its own two simulations at a time) | 4 | 2081 | 520 | 1574 | 394 |
+| testmode | 4 | 1759 | 440 | 346 | 86 |
+| testmode_900 | 4 | 1566 | 392 | 679 | 170 |
+| screen, screen_900 | 8 | 1424 | 178 | 972 | 122 |
+| ripple, ripple_900 | 8 | 1082 | 135 | 758 | 95 |
+| cmfb, cmfb_900 | 8 | 1022 | 128 | 698 | 87 |
+| detector, detector_900 | 9 | 775 | 86 | 521 | 58 |
+| ringdown, ringdown_900, band_settle | 12 | 287 | 24 | 173 | 14 |
 
 The test-mode benches then took 17 % of that user time. They read DC
 averaged over whole LO1 periods, and their step sat near 17 ps, held by
@@ -565,6 +555,18 @@ to 60 % off each run. It moves every shift by 0.003 % or less against the
 1 % limit and every control by 0.012 % or less against the 0.1 % limit,
 and both benches now run with it. The chain keeps ngspice's tolerance,
 because its step is held by its 10 ps limit.
+
+The whole CI run of commit 87cc9b1, which adds that tolerance, in the same
+conditions, took 1,840 s of wall time (30.7 minutes) and 12,731 s of user
+time and ended in `SIGNOFF PASS` for both configurations: the IP's rows
+took 1,461 s and its faults 215 s. Every bench that did not change ran
+about 1.45 times faster than in the run of a92045a (the chain's mean 88 s
+against 127 s for the same deck), so the machine itself ran slower during
+the earlier run, and the test-mode change accounts for about 2,300 s of
+the 7,000 s between the two sums. Both CI aims are missed on this machine
+by that run, the 30 minutes on eight cores by 40 s and the 12,000 s of
+user time by 731 s, and the machine's own speed moved by more than that
+between two runs an hour apart.
 
 ### 1.6 Layout builds at once
 
@@ -720,6 +722,13 @@ not checked.
 The model's noise floor is an estimate from `.noise` at the operating point
 with every switch half on. It leaves out the noise that the mixers fold from
 baseband and IF, so the real floor is higher.
+
+On the machine of the last CI run, CI took 30.7 minutes on eight cores and
+12,731 s of user time (section 1.5), just over its 30-minute aim and its
+12,000 s bar, and an hour earlier the same machine ran every bench about
+1.45 times slower. The chain-length runs, which take most of that time,
+were cut by 37 % at tt and 32 % at ss_hot against the bench with PWL LO
+sources.
 
 The chain's record starts 30 ns after the start, while the nominal carrier
 still rings for about 150 ns: it reads up to 0.25 dB off its settled level
