@@ -436,8 +436,11 @@ floor and move by up to 1.5 dB between records. The aim of moving no row's
 figure by more than 0.1 dB is therefore met against the settled reading
 for every figure but the carrier and those floor lines, and not against
 the bench of d9db284, whose nominal lower sideband and carrier were 0.7 and
-1.4 dB optimistic at tt. With mismatch the lines sit at -40 dBc or above, where
-a vector below -80 dBc moves them by 0.1 dB or less.
+1.4 dB optimistic at tt. With mismatch the worst samples sit between -57
+and -38 dBc, where the settling error of the old reading moved them too:
+between the CI runs of commits 5eaf44e and a92045a the worst lower
+sideband of a corner rose by 0.3 to 0.9 dB, and the carrier, IF image and
+LO2 rows moved by 0.2 dB or less (section 1).
 
 Run time of the chain deck, both variants started together (four runs at
 once, on an otherwise idle machine with eight cores), against the bench
