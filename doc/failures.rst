@@ -542,5 +542,5 @@ The test-mode benches took 17 % of that time with their step held near
 17 ps by the truncation error. They now run with trtol 25, which moved
 their figures by 0.012 % or less. The next CI run took 30.7 minutes and
 12,731 s, still just over the 30-minute aim and the 12,000 s bar, while
-every unchanged bench also ran about 1.45 times faster than an hour
+every unchanged bench also ran 1.3 to 1.7 times faster than an hour
 before, so the machine's own speed moved by more than the remaining miss.

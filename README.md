@@ -563,7 +563,7 @@ The whole CI run of commit 87cc9b1, which adds that tolerance, in the same
 conditions, took 1,840 s of wall time (30.7 minutes) and 12,731 s of user
 time and ended in `SIGNOFF PASS` for both configurations: the IP's rows
 took 1,461 s and its faults 215 s. Every bench that did not change ran
-about 1.45 times faster than in the run of a92045a (the chain's mean 88 s
+1.3 to 1.7 times faster than in the run of a92045a (the chain's mean 88 s
 against 127 s for the same deck), so the machine itself ran slower during
 the earlier run, and the test-mode change accounts for about 2,300 s of
 the 7,000 s between the two sums. Both CI aims are missed on this machine
@@ -729,7 +729,7 @@ baseband and IF, so the real floor is higher.
 On the machine of the last CI run, CI took 30.7 minutes on eight cores and
 12,731 s of user time (section 1.5), just over its 30-minute aim and its
 12,000 s bar, and an hour earlier the same machine ran every bench about
-1.45 times slower. The chain-length runs, which take most of that time,
+1.3 to 1.7 times slower. The chain-length runs, which take most of that time,
 were cut by 37 % at tt and 32 % at ss_hot against the bench with PWL LO
 sources.
 
