@@ -728,7 +728,7 @@ baseband and IF, so the real floor is higher.
 
 On the machine of the last CI run, CI took 30.7 minutes on eight cores and
 12,731 s of user time (section 1.5), just over its 30-minute aim and its
-12,000 s bar, and an hour earlier the same machine ran every bench about
+12,000 s bar, and an hour earlier the same machine ran every bench
 1.3 to 1.7 times slower. The chain-length runs, which take most of that time,
 were cut by 37 % at tt and 32 % at ss_hot against the bench with PWL LO
 sources.
