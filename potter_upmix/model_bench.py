@@ -172,7 +172,7 @@ def run(root, directory, header, netlist, seeded):
         # window, and the chain's record is read the same way here. The
         # chain's own rows read it through the Hann window.
         lines = spectrum.record_lines(os.path.join(folders["chain"], "rf_out.txt"), "rectangular")
-        figures["chain_lsb_dbc"] = spectrum.chain_figures(lines)["lsb_dbc"]
+        figures["chain_lsb_dbc"] = spectrum.dbc(lines, spectrum.LINES_MHZ["lsb"])
         figures["sideband_error_db"] = abs(figures["lsb_dbc"] - figures["chain_lsb_dbc"])
     return figures
 

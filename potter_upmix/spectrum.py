@@ -16,9 +16,9 @@ wanted line's slowly settling envelope out of the lines beside it. A
 rectangular window leaks that envelope into the carrier bin, one line
 away: in a 700 ns run of the chain deck at tt, nominal, a record that
 started 40 ns after the start read the carrier 1.35 dB and the lower
-sideband 0.7 dB below their levels 500 ns later. The
-ripple's spurs lie 45 MHz from the wanted line, on odd bins beside other
-lines, so the ripple is read through a rectangular window.
+sideband 0.7 dB below their levels 500 ns later. The ripple's spurs lie
+45 MHz from the wanted line, on odd bins beside other lines, so the ripple
+is read through a rectangular window.
 
     python3 -m potter_upmix.spectrum chain rf_out.txt [rf_out_900.txt]
     python3 -m potter_upmix.spectrum chain_900 rf_out_900.txt [rf_out.txt]
