@@ -70,7 +70,8 @@ simulates its extraction with the parallel fingers merged (`make
 extracted`); every other block is simulated on its schematic with estimated
 wire loads, and the detector and cmfb benches hold no drawn block. The
 detector_hot row is held at ff_cold's process and passives at 1.08 V and
-105 C, so its figure stands under ff_cold. `signoff/pending` is empty.
+105 C, so its figure stands under ff_cold. Every row is met; `signoff/pending`
+holds one item of the project's own, CI's time (section 1.5).
 
 The table gives the 1818 MHz band.
 
