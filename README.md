@@ -572,6 +572,14 @@ by that run, the 30 minutes on eight cores by 40 s and the 12,000 s of
 user time by 731 s, and the machine's own speed moved by more than that
 between two runs an hour apart.
 
+The CI run of commit 87e6fe3, whose benches are those of 87cc9b1 (only
+documents and the model's reading of one line changed), run as
+`time bash .ci/run` in a fresh clone on the same eight cores, passed
+in 47.2 minutes with 19,298 s of user time, SIGNOFF PASS on both
+configurations. Its chain runs took 171 s on average against 88 s in the
+run of 87cc9b1, so this machine's speed decides whether the aims are met,
+and neither is met reliably on it.
+
 ### 1.6 Layout builds at once
 
 The kit's PCell library writes its preprocessed modules to fixed names in
