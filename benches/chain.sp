@@ -45,7 +45,11 @@ save $terminals
 * 30 ns of settling, then one record of two 18 MHz periods. The spectrum
 * reads the record through a Hann window, which keeps the settling envelope
 * of the wanted line out of the lines beside it (potter_upmix/spectrum.py).
-tran 10p 141.2n 29.9n 10p
+* Trapezoidal steps of 20 ps in place of Gear's 10 ps: 39 % less time at tt,
+* and every row's figure within 0.1 dB of Gear's at the four corners with
+* their samples (README section 1.5).
+option method=trap
+tran 10p 141.2n 29.9n 20p
 wrdata rf_out.txt v(RF_OUT)
 wrdata rf_out_900.txt v(RF_OUT_900)
 set wr_vecnames

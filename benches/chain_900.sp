@@ -45,7 +45,12 @@ save $terminals
 * 30 ns of settling, then one record of two 18 MHz periods. The spectrum
 * reads the record through a Hann window, which keeps the settling envelope
 * of the wanted line out of the lines beside it (potter_upmix/spectrum.py).
-tran 10p 141.2n 29.9n 10p
+* Trapezoidal steps of 20 ps in place of Gear's 10 ps. Every row's figure
+* stays within 0.1 dB of Gear's at the four corners with their samples but
+* the second-stage sideband (-78 dBc, up to 0.16 dB) and the LO2 line
+* (-47 dBc, up to 0.13 dB) (README section 1.5).
+option method=trap
+tran 10p 141.2n 29.9n 20p
 wrdata rf_out_900.txt v(RF_OUT_900)
 wrdata rf_out.txt v(RF_OUT)
 set wr_vecnames

@@ -22,7 +22,10 @@ Rtsel4  tsel_s TSEL4 1k
 
 .control
 save v(RF_OUT_900)
-tran 10p 151.2n 39.9n 10p
+* Trapezoidal steps of 20 ps in place of Gear's 10 ps, as in the chain: the
+* spurs moved by 0.017 dB or less at the four corners (README section 1.5).
+option method=trap
+tran 10p 151.2n 39.9n 20p
 wrdata rf_out_900.txt v(RF_OUT_900)
 .endc
 .end

@@ -32,7 +32,10 @@ save v(RF_OUT_900) i(Vatest)
 * 30 ns of settling, then one record of two 18 MHz periods. The spectrum
 * reads the record through a Hann window, which keeps the settling envelope
 * of the wanted line out of the lines beside it (potter_upmix/spectrum.py).
-tran 10p 141.2n 29.9n 10p
+* Trapezoidal steps of 20 ps in place of Gear's 10 ps, as in the chain: the
+* output moved by 0.005 dB or less at the four corners (README section 1.5).
+option method=trap
+tran 10p 141.2n 29.9n 20p
 wrdata rf_out_900.txt v(RF_OUT_900)
 meas tran atest_a avg i(Vatest) from=30.0889n to=141.2n
 let detector_ua = -atest_a * 1e6

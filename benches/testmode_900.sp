@@ -75,6 +75,11 @@ set branches = ( $branches @n.xdut.xbuffer_900.xm1.nsg13_lv_nmos[ids] @n.xdut.xb
 set branches = ( $branches @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids] @n.xdut.xdetector.xmre.nsg13_lv_nmos[ids] )
 save $branches $copy
 
+* Gear rejected nearly a quarter of its steps in this band. Trapezoidal
+* steps reach the 40 ps limit with none rejected, took 44 % off the run at
+* tt, and moved the shift by 0.0014 % and the control by 0.0054 % or less
+* at the four corners (README section 1.5).
+option method=trap
 tran 10p 422.3112n 199.9n 40p
 let first_copy = 0
 foreach device $copy

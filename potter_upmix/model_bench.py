@@ -30,9 +30,10 @@ from potter_upmix.records import RecordError
 LO2_OFFSET_MHZ = 45
 RIPPLE_V = 0.005
 
-# signoff counts this bench as one core, so it runs only two of its
-# simulations at a time.
-WORKERS = 2
+# signoff counts this bench as one core. Its four block runs go at once, so
+# that the planted fault's model run, the last job of CI, takes about one
+# block run and not two (one thread per ngspice run all the same).
+WORKERS = 4
 
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such variable",
                    re.IGNORECASE | re.MULTILINE)

@@ -39,6 +39,7 @@ FLAG = re.compile(r"^OSDI\(debug\) n\.(\S+?)\.nsg13_lv_[np]mos:?\s+PSP103VA:?\s+
                   r"(V[a-z]{2})=(\S+) has exceeded V[a-z]{2}_max=(\S+)\s*$")
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 TRAN = re.compile(r"^tran\s.*$", re.IGNORECASE | re.MULTILINE)
+OPTION = re.compile(r"^option\s.*$", re.IGNORECASE | re.MULTILINE)
 SWSOA = re.compile(r"^\.param\s+SWSOA\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TOP = "xdut"
@@ -68,12 +69,14 @@ def op_deck(deck):
 
 
 def saved_deck(deck):
-    """The deck with its transient alone and every node saved to soa.raw."""
+    """The deck with its transient alone and every node saved to soa.raw. The
+    control block's option lines (the integration method) stay before it."""
     block = CONTROL.findall(deck)
     transients = TRAN.findall(block[0]) if len(block) == 1 else []
     if len(transients) != 1:
         raise RecordError("the deck's control block does not hold exactly one tran")
-    return control_deck(deck, f"{transients[0]}\nwrite soa.raw")
+    options = "".join(f"{line}\n" for line in OPTION.findall(block[0]))
+    return control_deck(deck, f"{options}{transients[0]}\nwrite soa.raw")
 
 
 # ------------------------------------------------------------------------------

@@ -557,8 +557,9 @@ The trtol 7 figures are those of the CI run. Run alone at ss_hot with
 trtol 7 the two decks took 306 and 313 s, so the looser tolerance takes 40
 to 60 % off each run. It moves every shift by 0.003 % or less against the
 1 % limit and every control by 0.012 % or less against the 0.1 % limit,
-and both benches now run with it. The chain keeps ngspice's tolerance,
-because its step is held by its 10 ps limit.
+and both benches now run with it. The chain kept ngspice's tolerance,
+because its step was held by its 10 ps limit (for the integration method,
+see below).
 
 The whole CI run of commit 87cc9b1, which adds that tolerance, in the same
 conditions, took 1,840 s of wall time (30.7 minutes) and 12,731 s of user
@@ -579,6 +580,92 @@ in 47.2 minutes with 19,298 s of user time, SIGNOFF PASS on both
 configurations. Its chain runs took 171 s on average against 88 s in the
 run of 87cc9b1, so this machine's speed decides whether the aims are met,
 and neither is met reliably on it.
+
+The chain's runs were then cut further through the integration method.
+Every transient of the configuration used Gear's second-order formula
+(`method=gear`), with which a step limit above 10 ps saved little: at 15
+and 20 ps the truncation error rejected 1,293 and 2,378 steps, and every
+accepted step took more Newton iterations. The trapezoidal rule, whose
+local error constant is 1/12 against Gear's 2/9, takes a 20 ps limit with
+no step rejected. The table gives the chain deck of commit 997782d at tt,
+nominal, one ngspice run each and five or six at once on eight cores: its
+time points over the whole 141.2 ns, its Newton iterations, its user time
+and the figures that its post-processing read. The runs at 5 ps are the
+reference. The IF image and LO2 columns are the nominal lines, which lie
+at the simulator's floor.
+
+| Method | Step limit (ps) | Time points | Iterations | User time (s) | Margin (dB) | pout (dBm) | lsb (dBc) | IF image (dBc) | im3 (dBc) | carrier (dBc) | LO2 (dBc) | isolation (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Gear | 5 | 28,247 | 84,922 | 236.9 | 35.653 | 1.729 | -55.927 | -118.9 | -49.951 | -55.093 | -72.3 | 63.272 |
+| Gear | 10 | 14,131 | 44,878 | 133.4 | 35.749 | 1.767 | -55.984 | -106.4 | -49.941 | -55.060 | -77.4 | 63.233 |
+| Gear | 15 | 11,128 | 36,579 | 110.9 | 35.912 | 1.800 | -56.156 | -92.0 | -49.963 | -54.959 | -79.3 | 63.178 |
+| Gear | 20 | 10,507 | 35,359 | 109.0 | 35.794 | 1.816 | -55.588 | -91.4 | -49.914 | -53.676 | -80.4 | 63.123 |
+| trapezoidal | 5 | 28,247 | 84,854 | 228.1 | 35.629 | 1.717 | -55.912 | -106.6 | -49.951 | -55.105 | -70.6 | 63.282 |
+| trapezoidal | 10 | 14,128 | 44,626 | 123.5 | 35.649 | 1.732 | -55.918 | -107.1 | -49.951 | -55.094 | -72.8 | 63.272 |
+| trapezoidal | 15 | 9,422 | 31,341 | 86.5 | 35.681 | 1.756 | -56.096 | -107.1 | -50.062 | -55.089 | -77.8 | 63.256 |
+| trapezoidal | 20 | 7,069 | 24,892 | 81.5 | 35.733 | 1.789 | -55.968 | -106.7 | -49.944 | -54.981 | -89.5 | 63.234 |
+| trapezoidal | 25 | 5,671 | 21,264 | 63.8 | 35.840 | 1.828 | -56.030 | -81.4 | -49.986 | -54.860 | -79.5 | 63.202 |
+
+The trapezoidal rule at 20 ps took 45 % fewer iterations and 39 % less
+user time than Gear at 10 ps. Against Gear at 10 ps it moved the margin,
+output, lower sideband, im3 and isolation by 0.022 dB or less and the
+carrier by 0.079 dB. Against the 5 ps runs the two are off by about as
+much: the output by 0.05 and 0.07 dB, the lower sideband by 0.07 and
+0.06 dB, and the carrier by 0.05 and 0.12 dB. The nominal LO2 line read
+-89.5 dBc at 20 ps against -70.6 to -77.4 dBc in the other runs, so the
+20 ps runs do not resolve that line below about -70 dBc; with mismatch
+it sits at -38 to -48 dBc. A 25 ps limit saved another 22 % but moved the
+output by 0.06 dB more and raised the nominal IF image to -81 dBc.
+
+The chain, screen and ripple benches of both bands now run the
+trapezoidal rule at a 20 ps limit (`option method=trap` before their
+`tran`). The model's block runs stay on Gear at 10 ps (below). `signoff sim`
+of those six benches and testmode_900 at the four locked corners, each
+with its six samples, from the working tree of commit 997782d with these
+changes, gave the worst figure of every row at every corner against the
+CI run of commit 87cc9b1 (section 1) as follows. In the 1818 MHz band
+every row moved by 0.1 dB or less at every corner: the largest moves were
+0.092 dB (if_image, ff_cold), 0.069 dB (lsb, ss_cold) and 0.062 dB (lsb,
+ss_hot), and at tt the largest was 0.030 dB (lo2_leak). Single samples
+moved by more where their line lies far below its limit: the lower
+sideband of one sample by 0.16 dB at -60.6 dBc, the IF image of one
+ff_cold sample by 1.2 dB at -86 dBc, and the nominal IF image and LO2
+lines, at -74 to -110 dBc, by up to 12 dB. In the 882 MHz band every row moved by
+0.03 dB or less but two: the second-stage sideband (usb_900, -78 dBc
+against a -30 dBc limit) by up to 0.16 dB, and the LO2 line (lo2_leak_900,
+-47 dBc) by 0.08 to 0.13 dB, worse at every corner. The screen outputs
+moved by 0.03 dB or less, the supply spurs by 0.017 dB or less, and the
+isolation and device-voltage rows by 0.006 dB and 1 mV or less.
+
+The test-mode bench of the 882 MHz band rejected 5,936 of its Gear steps
+at tt against 16 in the 1818 MHz band (20,038 time points against 10,740).
+With the trapezoidal rule at the same 40 ps limit and trtol it took
+10,620 time points with none rejected and 111.6 s against 198.3 s of user
+time, run alone at tt. Its shift moved by 0.0014 % or less and its
+control by 0.0054 % or less at the four corners. The 1818 MHz test-mode bench took the
+same time with either rule (117.9 and 117.0 s) and stays on Gear. The cmfb
+bench took 88 s with the trapezoidal rule against 126 s with Gear, but its
+step is held by its reltol of 1e-4 and not by its limit, and its phase
+margin moved from 99.60 to 97.91 degrees, so it stays on Gear.
+
+The model's block runs stay on Gear at 10 ps, because the model sums
+lower-sideband terms that partly cancel, and one of them follows the
+step. At sample 1 of tt the model's fundamental and harmonic terms lie at
+-60.0 and -55.8 dBc. The harmonic term read -55.53 dBc with the
+trapezoidal rule at 5 ps, -55.82 dBc with Gear at 10 ps, -55.49 dBc with
+the trapezoidal rule at 10 ps and -56.03 dBc at 20 ps, and the model's
+sideband -60.44, -61.08, -60.52 and -61.82 dBc. The chain's record, read
+rectangularly as model_agreement reads it, gave -60.33 dBc at 5 ps,
+-60.48 dBc with Gear at 10 ps and -60.43 dBc at 20 ps. Block runs at
+20 ps would therefore have raised model_agreement at that sample from
+0.60 to 1.39 dB. With the block runs on Gear at 10 ps and the chain at
+20 ps it reads 0.65 dB there, and the model's own figures do not move.
+The model bench now runs its four block runs at once, not two, so that
+the planted fault's model run at the end of CI takes about one block run.
+
+`make soa` reruns a signoff run's deck with every node saved; it now keeps
+the control block's `option` lines before the transient, so that it
+integrates as the bench did.
 
 ### 1.6 Layout builds at once
 
