@@ -544,3 +544,12 @@ their figures by 0.012 % or less. The next CI run took 30.7 minutes and
 12,731 s, still just over the 30-minute aim and the 12,000 s bar, while
 every unchanged bench also ran 1.3 to 1.7 times faster than an hour
 before, so the machine's own speed moved by more than the remaining miss.
+
+The chain, screen and ripple benches of both bands and the 882 MHz
+test-mode bench then moved from Gear at a 10 ps step to the trapezoidal
+rule at 20 ps (40 ps for test mode), which took 39 % off the chain at tt
+and moved every row of the 1818 MHz band by 0.1 dB or less. The CI run of
+commit c9ed46b still took 36.2 minutes and 15,345 s, because the machine
+ran the unchanged core configuration 1.65 times slower than during the
+run of 87cc9b1. On this machine CI's time depends on its speed of the
+hour, so the item stays open in the pending list with both runs.

@@ -54,13 +54,17 @@ frequency plan, test mode, results, curves and power by block of the
 1818 MHz band in one place.
 
 The tables give each row at the four locked corners, from the CI run of
-commit 87cc9b1 (`.ci/run` on a fresh clone with an empty HOME and nothing
-beside it, so the lock check said N/A, on eight cores: 1,840 s of wall time
-and 12,731 s of user time, section 1.5), which ended in `SIGNOFF PASS` for
+commit c9ed46b (`.ci/run` on a fresh clone with an empty HOME and nothing
+beside it, so the lock check said N/A, on eight cores: 2,170 s of wall time
+and 15,345 s of user time, section 1.5), which ended in `SIGNOFF PASS` for
 both configurations with all three planted faults of the IP and the layout
-fault of the core caught. The CI run of commit a92045a before it gave the
-same figures in every row but the four test-mode rows, whose benches
-changed in between. Rows with mismatch give the
+fault of the core caught. Its chain, screen and ripple benches of both
+bands and its 882 MHz test-mode bench integrate with the trapezoidal rule
+at a 20 ps step (40 ps for test mode), and their rows moved against the CI
+run of commit 87cc9b1 before it by the amounts that section 1.5 gives:
+0.1 dB or less in the 1818 MHz band, and in the 882 MHz band 0.03 dB or
+less but for two lines that sit 17 and 48 dB inside their limits (up to
+0.13 and 0.16 dB). Rows with mismatch give the
 worst of six fixed-seed samples, and the model's rows the worst of its
 three. The chain and screen rows read their record through the Hann window
 from 30 ns (section 1.5), so their nominal lower sideband and carrier sit
@@ -79,16 +83,16 @@ The table gives the 1818 MHz band.
 |---|---|---|---|---|---|---|
 | function_tt: 1818 MHz line above every other line from 0.5 to 3 GHz, typical (dB) | at least 20 | 35.7 |  |  |  | extracted core |
 | function: 1818 MHz line above every other line from 0.5 to 3 GHz (dB) | at least 20 | 35.7 | 41.9 | 37.3 | 33.1 | extracted core |
-| pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.77 | -2.52 | 1.31 | 3.19 | extracted core |
-| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.0 | -51.1 | -56.2 | -50.3 | extracted core |
-| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -66.6 | -64.6 | -68.2 | -67.5 | extracted core |
+| pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.79 | -2.50 | 1.33 | 3.21 | extracted core |
+| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.0 | -51.2 | -56.1 | -50.3 | extracted core |
+| if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -66.6 | -64.5 | -68.2 | -67.4 | extracted core |
 | im3: Third-order product at 1746 MHz (dBc) | at most -35 | -49.9 | -51.0 | -49.3 | -47.9 | extracted core |
 | carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.6 | -39.7 | -39.5 | -40.2 | extracted core |
-| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.7 | -38.6 | -39.7 | -40.6 | extracted core |
+| lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.7 | -38.6 | -39.8 | -40.7 | extracted core |
 | supply_spur: Spurs at 1773 and 1863 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -45.1 | -44.8 | -45.8 | -44.5 | extracted core |
 | power: Supply power at typical (mW) | at most 50 | 30.9 |  |  |  | extracted core |
 | isolation_1818: 1818 MHz band selected: wanted line over the largest line at RF_OUT_900, 0.3 to 3 GHz (dB) | at least 40 | 63.2 | 62.8 | 61.7 | 63.0 | extracted core |
-| device_voltage: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 1818 MHz band (V) | at most 1.6 | 1.213 | 1.077 | 1.102 | 1.380 | extracted core |
+| device_voltage: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 1818 MHz band (V) | at most 1.6 | 1.214 | 1.077 | 1.102 | 1.380 | extracted core |
 | detector: Detector error, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.113 | 0.291 | 0.273 | 0.298 | schematic |
 | detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.391 | schematic |
 | detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.165 | 0.291 | 0.428 | 0.298 | schematic |
@@ -97,12 +101,12 @@ The table gives the 1818 MHz band.
 | testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.038 | 0.072 | 0.059 | 0.017 | extracted core |
 | cmfb: Phase margin of the common-mode loop at E and F (deg) | at least 45 | 99.6 | 106.8 | 104.3 | 95.2 | schematic |
 | ringdown: Negative-resistance stage, LO and baseband quiet: output envelope 5 ns after a kick over that 1 ns after | at most 0.5 | 0.0012 | 0.0015 | 0.0014 | 0.0014 | extracted core |
-| screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -14.9 | -10.6 | -8.96 | extracted core |
-| screen_margin: Output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.4 | -14.9 | -10.6 | -8.96 | extracted core |
-| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 0.601 |  |  |  | model and extracted core |
+| screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -14.9 | -10.6 | -8.94 | extracted core |
+| screen_margin: Output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.4 | -14.9 | -10.6 | -8.94 | extracted core |
+| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 0.651 |  |  |  | model and extracted core |
 | model_lsb: Model's lower sideband at tt, nominal, from block runs of the extracted core (dBc) | at most -40 | -55.9 |  |  |  | model and extracted core |
-| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.0 | -51.1 | -56.2 | -50.3 | extracted core |
-| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 | -66.6 | -64.6 | -68.2 | -67.5 | extracted core |
+| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.0 | -51.2 | -56.1 | -50.3 | extracted core |
+| if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 | -66.6 | -64.5 | -68.2 | -67.4 | extracted core |
 | adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed | -47.4 |  |  |  | model and extracted core |
 
 The table gives the 882 MHz band.
@@ -111,23 +115,23 @@ The table gives the 882 MHz band.
 |---|---|---|---|---|---|---|
 | function_900_tt: 882 MHz line above every other line from 0.3 to 3 GHz, typical (dB) | at least 20 | 38.2 |  |  |  | extracted core |
 | function_900: 882 MHz line above every other line from 0.3 to 3 GHz (dB) | at least 20 | 38.2 | 42.9 | 37.2 | 36.1 | extracted core |
-| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.562 | -5.23 | -0.698 | 2.41 | extracted core |
-| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 | -44.1 | -46.7 | -43.9 | -41.7 | extracted core |
-| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 | -44.1 | -46.7 | -43.9 | -41.7 | extracted core |
-| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 | -81.7 | -77.9 | -77.9 | -78.9 | extracted core |
+| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.565 | -5.23 | -0.695 | 2.41 | extracted core |
+| lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 | -44.0 | -46.7 | -43.9 | -41.7 | extracted core |
+| lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 | -44.0 | -46.7 | -43.9 | -41.7 | extracted core |
+| usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 | -81.8 | -78.0 | -77.8 | -79.0 | extracted core |
 | carrier_900: Carrier and twice LO1 at 900 MHz, with mismatch, 6 samples (dBc) | at most -30 | -41.0 | -40.8 | -40.0 | -40.9 | extracted core |
-| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 | -47.1 | -47.5 | -48.0 | -43.7 | extracted core |
-| im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.6 | -52.3 | -49.3 | -46.0 | extracted core |
+| lo2_leak_900: LO2 line at 1350 MHz at RF_OUT_900, with mismatch, 6 samples (dBc) | at most -30 | -47.0 | -47.4 | -47.9 | -43.6 | extracted core |
+| im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.6 | -52.3 | -49.4 | -46.0 | extracted core |
 | supply_spur_900: Spurs at 837 and 927 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.9 | -43.5 | -44.5 | -44.3 | extracted core |
 | power_900: Supply power at typical, 882 MHz band (mW) | at most 50 | 37.0 |  |  |  | extracted core |
 | isolation_900: 882 MHz band selected: wanted line over the largest line at RF_OUT, 0.3 to 3 GHz (dB) | at least 40 | 56.8 | 56.6 | 55.7 | 57.9 | extracted core |
-| device_voltage_900: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 882 MHz band (V) | at most 1.6 | 1.226 | 1.076 | 1.084 | 1.417 | extracted core |
+| device_voltage_900: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 882 MHz band (V) | at most 1.6 | 1.226 | 1.076 | 1.084 | 1.418 | extracted core |
 | band_settle: Bias currents within 1 % and tank common mode within 10 mV after a BAND edge (ns) | at most 1000 | 209.4 | 254.4 | 242.8 | 167.9 | extracted core |
 | detector_900: Detector error at 882 MHz, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.036 | 0.431 | 0.413 | 0.242 | schematic |
 | detector_900_wide: Detector error at 882 MHz, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.201 | 0.431 | 0.413 | 0.242 | schematic |
 | detector_900_tap: Squarer gate swing per volt of RF_OUT_900 at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.83 |  |  |  | schematic |
-| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 | 0.787 | 0.783 | 0.846 | 0.852 | extracted core |
-| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.047 | 0.069 | 0.061 | 0.027 | extracted core |
+| testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 | 0.788 | 0.784 | 0.847 | 0.853 | extracted core |
+| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.042 | 0.074 | 0.061 | 0.022 | extracted core |
 | ringdown_900: 882 MHz negative-resistance stage, LO and baseband quiet: envelope 10 ns after a kick over that 2 ns after | at most 0.5 | 0.0008 | 0.0010 | 0.0006 | 0.0005 | extracted core |
 | cmfb_900: Phase margin of the common-mode loop at E9 and F9 (deg) | at least 45 | 98.1 | 105.4 | 102.6 | 93.5 | schematic |
 | screen_range_900: 882 MHz output at its gain-screen baseband (0.131 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -16.5 | -11.6 | -8.51 | extracted core |
@@ -623,7 +627,7 @@ trapezoidal rule at a 20 ps limit (`option method=trap` before their
 of those six benches and testmode_900 at the four locked corners, each
 with its six samples, from the working tree of commit 997782d with these
 changes, gave the worst figure of every row at every corner against the
-CI run of commit 87cc9b1 (section 1) as follows. In the 1818 MHz band
+CI run of commit 87cc9b1 as follows. In the 1818 MHz band
 every row moved by 0.1 dB or less at every corner: the largest moves were
 0.092 dB (if_image, ff_cold), 0.069 dB (lsb, ss_cold) and 0.062 dB (lsb,
 ss_hot), and at tt the largest was 0.030 dB (lo2_leak). Single samples
@@ -666,6 +670,22 @@ the planted fault's model run at the end of CI takes about one block run.
 `make soa` reruns a signoff run's deck with every node saved; it now keeps
 the control block's `option` lines before the transient, so that it
 integrates as the bench did.
+
+The whole CI run of commit c9ed46b, which holds these changes, on a fresh
+clone with an empty HOME and nothing beside it, on the same eight cores,
+took 2,170 s of wall time (36.2 minutes) and 15,345 s of user time and
+ended in `SIGNOFF PASS` for both configurations, with the figures of the
+`signoff sim` runs above in every row. The installs, tests, layout
+builds and extraction took 68 s, the core's configuration 174 s, the IP's
+rows 1,727 s and its faults 200 s. The machine ran slower than in the run
+of 87cc9b1: the core's configuration, which did not change, took 165 s for
+its rows against 103 s, and its 24 runs 49.2 s each against 29.9 s, 1.65
+times as long. The chain's runs took 97 s each (106 s at 882 MHz), against
+81.5 s for the same deck run alone at tt half an hour earlier. The run misses
+both aims on this machine at that speed, the 30 minutes by 6.2 minutes and
+the 12,000 s by 3,345 s. Scaled by the core's 1.65 to the speed of the run
+of 87cc9b1 it would have taken about 22 minutes and 9,300 s; that scaling
+is an estimate, not a run.
 
 ### 1.6 Layout builds at once
 
