@@ -58,7 +58,8 @@ commit c9ed46b (`.ci/run` on a fresh clone with an empty HOME and nothing
 beside it, so the lock check said N/A, on eight cores: 2,170 s of wall time
 and 15,345 s of user time, section 1.5), which ended in `SIGNOFF PASS` for
 both configurations with all three planted faults of the IP and the layout
-fault of the core caught. Its chain, screen and ripple benches of both
+fault of the core caught; the CI run of commit 71dc24e after it gave the
+same figure in every row. Its chain, screen and ripple benches of both
 bands and its 882 MHz test-mode bench integrate with the trapezoidal rule
 at a 20 ps step (40 ps for test mode), and their rows moved against the CI
 run of commit 87cc9b1 before it by the amounts that section 1.5 gives:
@@ -686,6 +687,24 @@ both aims on this machine at that speed, the 30 minutes by 6.2 minutes and
 the 12,000 s by 3,345 s. Scaled by the core's 1.65 to the speed of the run
 of 87cc9b1 it would have taken about 22 minutes and 9,300 s; that scaling
 is an estimate, not a run.
+
+The CI run of commit 71dc24e, which changed only documents and the pending
+list, run in the same conditions right after it, passed in 2,099 s (35.0
+minutes) with 14,663 s of user time, `SIGNOFF PASS` on both
+configurations and the same figure in every row. The core configuration's
+rows again took 158 s against 103 s in the run of 87cc9b1. The
+trapezoidal benches are thus green in two CI runs in a row, and both runs
+miss the 30 minutes and the 12,000 s on this machine at that speed.
+
+Three further cuts were measured and not taken, each alone at tt (the core
+at its first sample) against its bench's present deck: the trapezoidal rule at 25 ps on the 882 MHz
+chain (13 % less time than at 20 ps, with its nominal second-stage
+sideband and carrier lines moving by 14 and 0.3 dB), the trapezoidal rule
+on both cmfb benches (21 to 30 % less, with the phase margin moving by up
+to 1.7 degrees) and on the core bench (20 % less, the IF sideband moving by
+0.01 dB). Together with the model's block runs at 10 ps trapezoidal (7 %
+less) they would take about 8 % off CI, which does not close the 18 %
+between 14,663 s and 12,000 s at this speed.
 
 ### 1.6 Layout builds at once
 
