@@ -82,7 +82,10 @@ save v(IFI_P) v(IFI_N) v(IFQ_P) v(IFQ_N)
 
 * The IF lines lie below 0.6 GHz, so the step may be 40 ps: against 10 ps it
 * moved the sideband at tt by 0.07 dB and cut the run from 110 s to 47 s
-* with the PWL LO sources of that time.
+* with the PWL LO sources of that time. Trapezoidal steps take the 40 ps
+* limit with no step rejected, which took a further 20 % off (README
+* section 1.5).
+option method=trap
 tran 10p 151.2n 39.9n 40p
 let x = v(IFI_P) - v(IFI_N)
 let y = v(IFQ_P) - v(IFQ_N)

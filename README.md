@@ -696,15 +696,26 @@ rows again took 158 s against 103 s in the run of 87cc9b1. The
 trapezoidal benches are thus green in two CI runs in a row, and both runs
 miss the 30 minutes and the 12,000 s on this machine at that speed.
 
-Three further cuts were measured and not taken, each alone at tt (the core
-at its first sample) against its bench's present deck: the trapezoidal rule at 25 ps on the 882 MHz
-chain (13 % less time than at 20 ps, with its nominal second-stage
-sideband and carrier lines moving by 14 and 0.3 dB), the trapezoidal rule
-on both cmfb benches (21 to 30 % less, with the phase margin moving by up
-to 1.7 degrees) and on the core bench (20 % less, the IF sideband moving by
-0.01 dB). Together with the model's block runs at 10 ps trapezoidal (7 %
-less) they would take about 8 % off CI, which does not close the 18 %
-between 14,663 s and 12,000 s at this speed.
+The core bench then moved to the trapezoidal rule at its 40 ps limit too.
+Run alone at tt on its first sample it took 22.2 s against 27.6 s with
+Gear (20 % less) and moved the IF sideband from -54.223 to -54.214 dBc.
+`signoff sim` of its 24 runs moved the worst sideband of each corner by
+0.047 dB or less (ss_cold, -53.007 against -53.054 dBc in the CI run of
+71dc24e) and no single sample by more than 0.085 dB.
+
+Other cuts were measured and not taken, each alone at tt against its
+bench's present deck unless said. The trapezoidal rule at 25 ps on the
+882 MHz chain took 13 % less time than at 20 ps, but moved its nominal
+second-stage sideband and carrier lines by 14 and 0.3 dB. The trapezoidal
+rule at up to 40 ps on the cmfb benches took 21 % off at tt, but over the
+four corners the phase margin moved by up to 4.0 degrees (104.3 to 100.2
+at ss_cold), more than the step itself explains. On the detector benches
+it took 44 % off at tt, but over the four corners the 882 MHz detector
+error moved by up to 0.14 dB (0.24 to 0.38 dB at ff_cold), and the deck's
+loop of transients, each after a `reset`, read other figures than the
+same deck with the method set in its header. The model's block runs at
+10 ps trapezoidal would save 7 %, and both test-mode benches at 80 ps
+saved nothing (122 and 134 s against 118 and 112 s at 40 ps).
 
 ### 1.6 Layout builds at once
 
