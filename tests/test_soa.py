@@ -63,12 +63,12 @@ def test_op_deck_replaces_the_one_control_block():
         soa.op_deck("title\nR1 a 0 1\n.end\n")
 
 
-
 def test_saved_deck_keeps_the_integration_method_before_the_transient():
     deck = ("title\nR1 a 0 1\n.control\nsave v(a)\noption method=trap\ntran 1p 1n 0 2p\n"
             "wrdata x.txt v(a)\n.endc\n.end\n")
     assert soa.saved_deck(deck) == ("title\nR1 a 0 1\n.control\noption method=trap\ntran 1p 1n 0 2p\n"
                                     "write soa.raw\n.endc\n.end\n")
+
 
 def run_command(*folders):
     environment = dict(os.environ, PYTHONPATH=ROOT)

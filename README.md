@@ -622,36 +622,36 @@ much: the output by 0.05 and 0.07 dB, the lower sideband by 0.07 and
 it sits at -38 to -48 dBc. A 25 ps limit saved another 22 % but moved the
 output by 0.06 dB more and raised the nominal IF image to -81 dBc.
 
-The chain, screen and ripple benches of both bands now run the
-trapezoidal rule at a 20 ps limit (`option method=trap` before their
-`tran`). The model's block runs stay on Gear at 10 ps (below). `signoff sim`
-of those six benches and testmode_900 at the four locked corners, each
-with its six samples, from the working tree of commit 997782d with these
-changes, gave the worst figure of every row at every corner against the
-CI run of commit 87cc9b1 as follows. In the 1818 MHz band
-every row moved by 0.1 dB or less at every corner: the largest moves were
-0.092 dB (if_image, ff_cold), 0.069 dB (lsb, ss_cold) and 0.062 dB (lsb,
-ss_hot), and at tt the largest was 0.030 dB (lo2_leak). Single samples
-moved by more where their line lies far below its limit: the lower
-sideband of one sample by 0.16 dB at -60.6 dBc, the IF image of one
-ff_cold sample by 1.2 dB at -86 dBc, and the nominal IF image and LO2
-lines, at -74 to -110 dBc, by up to 12 dB. In the 882 MHz band every row moved by
-0.03 dB or less but two: the second-stage sideband (usb_900, -78 dBc
-against a -30 dBc limit) by up to 0.16 dB, and the LO2 line (lo2_leak_900,
--47 dBc) by 0.08 to 0.13 dB, worse at every corner. The screen outputs
-moved by 0.03 dB or less, the supply spurs by 0.017 dB or less, and the
-isolation and device-voltage rows by 0.006 dB and 1 mV or less.
+The chain, screen and ripple benches of both bands now run the trapezoidal
+rule at a 20 ps limit (`option method=trap` before their `tran`). The
+model's block runs stay on Gear at 10 ps (below). `signoff sim` of those
+six benches and testmode_900 at the four locked corners, each with its six
+samples, from the working tree of commit 997782d with these changes, gave
+the worst figure of every row at every corner against the CI run of commit
+87cc9b1 as follows. In the 1818 MHz band every row moved by 0.1 dB or less
+at every corner: the largest moves were 0.092 dB (if_image, ff_cold),
+0.069 dB (lsb, ss_cold) and 0.062 dB (lsb, ss_hot), and at tt the largest
+was 0.030 dB (lo2_leak). Single samples moved by more where their line
+lies far below its limit: the lower sideband of one sample by 0.16 dB at
+-60.6 dBc, the IF image of one ff_cold sample by 1.2 dB at -86 dBc, and
+the nominal IF image and LO2 lines, at -74 to -110 dBc, by up to 12 dB. In
+the 882 MHz band every row moved by 0.03 dB or less but two: the
+second-stage sideband (usb_900, -78 dBc against a -30 dBc limit) by up to
+0.16 dB, and the LO2 line (lo2_leak_900, -47 dBc) by 0.08 to 0.13 dB,
+worse at every corner. The screen outputs moved by 0.03 dB or less, the
+supply spurs by 0.017 dB or less, and the isolation and device-voltage
+rows by 0.006 dB and 1 mV or less.
 
 The test-mode bench of the 882 MHz band rejected 5,936 of its Gear steps
 at tt against 16 in the 1818 MHz band (20,038 time points against 10,740).
-With the trapezoidal rule at the same 40 ps limit and trtol it took
-10,620 time points with none rejected and 111.6 s against 198.3 s of user
-time, run alone at tt. Its shift moved by 0.0014 % or less and its
-control by 0.0054 % or less at the four corners. The 1818 MHz test-mode bench took the
-same time with either rule (117.9 and 117.0 s) and stays on Gear. The cmfb
-bench took 88 s with the trapezoidal rule against 126 s with Gear, but its
-step is held by its reltol of 1e-4 and not by its limit, and its phase
-margin moved from 99.60 to 97.91 degrees, so it stays on Gear.
+With the trapezoidal rule at the same 40 ps limit and trtol it took 10,620
+time points with none rejected and 111.6 s against 198.3 s of user time,
+run alone at tt. Its shift moved by 0.0014 % or less and its control by
+0.0054 % or less at the four corners. The 1818 MHz test-mode bench took
+the same time with either rule (117.9 and 117.0 s) and stays on Gear. The
+cmfb bench took 88 s with the trapezoidal rule against 126 s with Gear,
+but its step is held by its reltol of 1e-4 and not by its limit, and its
+phase margin moved from 99.60 to 97.91 degrees, so it stays on Gear.
 
 The model's block runs stay on Gear at 10 ps, because the model sums
 lower-sideband terms that partly cancel, and one of them follows the
@@ -716,6 +716,14 @@ loop of transients, each after a `reset`, read other figures than the
 same deck with the method set in its header. The model's block runs at
 10 ps trapezoidal would save 7 %, and both test-mode benches at 80 ps
 saved nothing (122 and 134 s against 118 and 112 s at 40 ps).
+
+The CI run of commit e7ee7bf, which adds the trapezoidal core bench, in
+the same conditions, passed in 2,139 s (35.6 minutes) with 14,602 s of
+user time, `SIGNOFF PASS` on both configurations with the IP's figures of
+the run of 71dc24e in every row and the core's of the `signoff sim` runs
+above. The machine ran slower still: the core layout's DRC took 25 s
+against 18 and 19 s in the two runs before and 14 s in the run of 87cc9b1,
+and the chain's runs took 109 s each against 88 s in the run of 71dc24e.
 
 ### 1.6 Layout builds at once
 
