@@ -552,6 +552,6 @@ and moved every row of the 1818 MHz band by 0.1 dB or less. The CI run of
 commit c9ed46b still took 36.2 minutes and 15,345 s, because the machine
 ran the unchanged core configuration 1.65 times slower than during the
 run of 87cc9b1. On this machine CI's time depends on its speed of the
-hour, so the item stays open in the pending list with both runs.
-Two more CI runs, of commits 71dc24e and e7ee7bf (the core bench
-trapezoidal too), took 35.0 and 35.6 minutes at the same or lower speed.
+hour, so the item stays open in the pending list with its runs. Two more
+CI runs, of commits 71dc24e and e7ee7bf (the core bench trapezoidal too),
+took 35.0 and 35.6 minutes at the same or a lower speed.
