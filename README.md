@@ -880,12 +880,14 @@ The model's noise floor is an estimate from `.noise` at the operating point
 with every switch half on. It leaves out the noise that the mixers fold from
 baseband and IF, so the real floor is higher.
 
-On the machine of the last CI run, CI took 30.7 minutes on eight cores and
-12,731 s of user time (section 1.5), just over its 30-minute aim and its
-12,000 s bar, and an hour earlier the same machine ran every bench
-1.3 to 1.7 times slower. The chain-length runs, which take most of that time,
-were cut by 37 % at tt and 32 % at ss_hot against the bench with PWL LO
-sources.
+CI misses its 30-minute aim and its 12,000 s bar on the machine of its
+last runs: the CI runs of commits c9ed46b, 71dc24e and e7ee7bf took 35.0
+to 36.2 minutes on eight cores and 14,602 to 15,345 s of user time
+(section 1.5), while the machine ran the unchanged core configuration 1.5
+to 1.8 times slower than during the run of commit 87cc9b1, which took
+30.7 minutes and 12,731 s with benches that needed more time. The
+chain-length runs, which take most of that time, now integrate with the
+trapezoidal rule at 20 ps and take 39 % less time than with Gear at 10 ps.
 
 The chain's record starts 30 ns after the start, while the nominal carrier
 still rings for about 150 ns: it reads up to 0.25 dB off its settled level
