@@ -195,6 +195,13 @@ below with the fix and the run that covers each.
      - Transmission-gate PMOS devices at 6 um by 0.3 um and a 0.5 um
        steering device on DET, which cut the leakage to 24 nA.
      - detector_hot row (ff, 1.08 V, 105 C); make crossed
+   * - X2
+     - At ff, 1.32 V and 105 C the detector read 2.5 and 3.0 dB low, from
+       a standing DET current of -0.22 uA.
+     - Serious
+     - Longer return mirror with both cascodes saturated, and lower
+       squarer drains (failure note 1.48).
+     - detector_hot_high and detector_900_hot_high rows
 
 3. Review of the built 1818 MHz IP
 ==================================

@@ -555,3 +555,40 @@ run of 87cc9b1. On this machine CI's time depends on its speed of the
 hour, so the item stays open in the pending list with its runs. Two more
 CI runs, of commits 71dc24e and e7ee7bf (the core bench trapezoidal too),
 took 35.0 and 35.6 minutes at the same or a lower speed.
+
+1.48 Detector standing current at ff, 1.32 V and 105 C
+------------------------------------------------------
+
+At ff, 1.32 V and 105 C, a crossing that no locked corner, detector_hot or
+``make crossed`` had run, the detector read 2.49 dB low at -18 dBm at
+1818 MHz and 3.01 dB at 882 MHz. With no signal the current sunk at ATEST
+was -0.215 uA, against 0.4 uA of squarer current at -18 dBm there. Most of
+it came from the replica's return mirror. Its cascode gate came from a 1 um
+by 1 um diode in strong inversion, 0.87 V below VDD when hot, which left
+the input cascode in triode on 0.135 V, and the 0.5 um mirror devices
+followed the 23 mV between their drains by 0.53 % (0.14 uA). The squarer
+and replica added 0.04 uA, because the replica's cascode drain at prep sat
+0.26 V above DET and the regulated cascodes let dsq and drep differ by
+2.2 mV. Both terms grow with the supply when hot.
+
+Three designs were tried, each on the operating point of the detector bench
+at 13 crossings and then on both detector benches. A cascode gate swept
+from an ideal source in a copy left -0.16 uA at best while the mirror
+stayed saturated, because the short mirror and the NMOS pairs still
+followed their drains. A mirror of 40 um by 1 um with wide cascodes under
+the old gate pushed both cascodes into triode (-0.35 uA), and with a weaker
+gate diode it still read -0.14 uA, 40 % of it from the NMOS pairs. The
+design now carries 10 um by 1 um mirror devices under 40 um by 1 um
+cascodes whose gate, from a 2 um by 1 um diode, keeps both saturated from
+ss_cold to ff at 1.32 V and 105 C, wide squarer and replica cascodes, and
+regulation amplifiers of 16 um by 1 um on 90 um resistors, which hold dsq
+and drep at 0.19 to 0.34 V instead of 0.34 to 0.46 V over the crossings, so
+that the replica's stack fits under prep at ss_cold. No device was added,
+so the mismatch draws of every later block are unchanged. With the new
+cascodes the squarer's gate swing per volt rose 0.2 dB at 1818 MHz and
+0.8 dB at 882 MHz at tt, so both taps were trimmed (5.9 um and 6.1 um
+squares) to -6.31 and -6.35 dB. At ff, 1.32 V and 105 C the standing
+current is now -0.061 uA, of which 0.021 uA is leakage of the test
+multiplexer's deselected gates onto ATEST, and the error is 0.53 dB at
+1818 MHz and 0.45 dB at 882 MHz. The crossing is kept as the own rows
+detector_hot_high and detector_900_hot_high.
