@@ -268,8 +268,10 @@ what ATEST carries for each select pin. At most one TSEL pin may be high.
      - Normal operation. Every source is steered to VDD
    * - TSEL0
      - DET
-     - Detector current, the squarer's current less its replica's, which
-       is proportional to the output power
+     - Detector current, the squarer's current less its replica's. It
+       rises with the output power from a standing offset, left by
+       mismatch of the squarer, its replica and the return mirror, that
+       the one-point calibration does not remove.
    * - TSEL1
      - IT_MIX
      - Copy of the first-stage tail bias
@@ -290,14 +292,16 @@ band is screened at 0.131 Vpp, 11.6 dB below the rated level, because its
 output is lowest at ss_hot. The detector is also calibrated from -18 to
 -4 dBm, and each band's screen level must lie at least 1 dB inside that
 range at every corner, the crossed ones included. Each output has its own
-squarer, and only the selected band's squarer is biased. The detector
-is calibrated at one point, -13 dBm, at each corner. The step nearest
--13 dBm gives the calibration power P_cal and current I_cal, and every other
-current I is read as the power P_cal + 10 log10(I / I_cal). The detector
-bench drives the buffer directly at 1818 MHz, sets RF_OUT in 1 dB steps from
--18 to -8 dBm and reads the current at ATEST with TSEL0 high. The detector
-error is the largest difference between the power so read and the power
-measured at RF_OUT.
+squarer, and only the selected band's squarer is biased. The detector is
+calibrated at one point, -13 dBm, at each corner. The step nearest -13 dBm
+gives the calibration power P_cal and current I_cal, and every other current
+I is read as the power P_cal + 10 log10(I / I_cal). The detector error is
+given without mismatch. With mismatch the reading fails at the low end of
+the range on some parts, where the DET current can be at or below zero. The
+detector bench drives the buffer directly at 1818 MHz, sets RF_OUT in 1 dB
+steps from -18 to -8 dBm and reads the current at ATEST with TSEL0 high. The
+detector error is the largest difference between the power so read and the
+power measured at RF_OUT.
 
 3. Results
 ==========

@@ -1,10 +1,11 @@
 * ==============================================================================
 *  detector.sp  --  rectifying squarer with replica subtraction
 * ==============================================================================
-* DET sinks the squarer's current less the replica's, so it reads output
-* power with no standing offset. Both sides have regulated cascodes, because
-* the weak-inversion squarer moves 1 % for 10 mV of drain voltage, which is
-* larger than the -18 dBm signal and than the test-mode budget.
+* DET sinks the squarer's current less the replica's. The replica cancels the
+* squarer's bias current, but not the pair's mismatch. Both sides have
+* regulated cascodes, because the weak-inversion squarer moves 1 % for 10 mV
+* of drain voltage, which is larger than the -18 dBm signal and than the
+* test-mode budget.
 *
 * The replica's current returns into DET through a cascoded PMOS mirror. Its
 * input drain (prep) sits one VSG below VDD while the tester holds DET at

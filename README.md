@@ -65,18 +65,20 @@ at a 20 ps step (40 ps for test mode), and their rows moved against the CI
 run of commit 87cc9b1 before it by the amounts that section 1.5 gives:
 0.1 dB or less in the 1818 MHz band, and in the 882 MHz band 0.03 dB or
 less but for two lines that sit 17 and 48 dB inside their limits (up to
-0.13 and 0.16 dB). Rows with mismatch give the
-worst of six fixed-seed samples, and the model's rows the worst of its
-three. The chain and screen rows read their record through the Hann window
-from 30 ns (section 1.5), so their nominal lower sideband and carrier sit
-up to 1.4 dB above the figures of earlier runs. The first stage
-(`upconverter`) is drawn, and every bench that holds the whole top
-simulates its extraction with the parallel fingers merged (`make
-extracted`); every other block is simulated on its schematic with estimated
-wire loads, and the detector and cmfb benches hold no drawn block. The
-detector_hot row is held at ff_cold's process and passives at 1.08 V and
-105 C, so its figure stands under ff_cold. Every row is met; `signoff/pending`
-holds one item of the project's own, CI's time (section 1.5).
+0.13 and 0.16 dB). Rows with mismatch give the worst of six fixed-seed
+samples, and the model's rows the worst of its three. The chain and screen
+rows read their record through the Hann window from 30 ns (section 1.5), so
+their nominal lower sideband and carrier sit up to 1.4 dB above the figures
+of earlier runs. The first stage (`upconverter`) is drawn, and every bench
+that holds the whole top simulates its extraction with the parallel fingers
+merged (`make extracted`); every other block is simulated on its schematic
+with estimated wire loads, and the detector and cmfb benches hold no drawn
+block. The detector_hot row is held at ff_cold's process and passives at
+1.08 V and 105 C, so its figure stands under ff_cold. The detector error is
+given without mismatch. With mismatch the reading fails at the low end of
+the range on some parts, where the DET current can be at or below zero.
+Every row is met; `signoff/pending` holds one item of the project's own,
+CI's time (section 1.5).
 
 The table gives the 1818 MHz band.
 
