@@ -137,6 +137,13 @@ def detector_runs(run):
             for corner in CORNERS}
 
 
+def detector_errors(levels):
+    """Error of every step, over the wide range where the steps cover it."""
+    if len(levels) == detector.WIDE_STEPS:
+        return detector.errors_db(levels, detector.WIDE_LOW_DBM, detector.WIDE_HIGH_DBM, detector.WIDE_STEPS)
+    return detector.errors_db(levels)
+
+
 def read_gmsk(path):
     """The model's GMSK spectrum as offset, wanted term and third-order term.
 
@@ -244,7 +251,7 @@ def draw_detector(run, label, outdir):
     for corner, levels in runs.items():
         powers = [power for power, _ in levels]
         transfer.semilogy(powers, [current * 1e6 for _, current in levels], marker="o", markersize=3, label=corner)
-        error.plot(powers, detector.errors_db(levels), marker="o", markersize=3, label=corner)
+        error.plot(powers, detector_errors(levels), marker="o", markersize=3, label=corner)
     for limit in (-1, 1):
         error.axhline(limit, color="grey", linestyle="--")
     transfer.set_xlabel("Power at RF_OUT (dBm)", fontsize=8)

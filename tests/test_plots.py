@@ -110,6 +110,27 @@ def test_missing_detector_corner_fails(tmp_path):
         plots.detector_runs(str(tmp_path))
 
 
+def square_law_levels(steps):
+    return [(-18.0 + step, 2e-6 * 10 ** ((step - 5) / 10)) for step in range(steps)]
+
+
+@pytest.mark.parametrize("steps", [11, 15])
+def test_detector_errors_over_the_steps_given(steps):
+    assert plots.detector_errors(square_law_levels(steps)) == pytest.approx([0.0] * steps, abs=1e-9)
+
+
+def test_detector_errors_catch_a_factor_two_at_the_wide_end():
+    levels = square_law_levels(15)
+    power, current = levels[-1]
+    levels[-1] = (power, 2 * current)
+    assert plots.detector_errors(levels)[-1] == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_detector_errors_of_a_short_run_fail():
+    with pytest.raises(RecordError, match="13 levels"):
+        plots.detector_errors(square_law_levels(13))
+
+
 def test_gmsk_spectrum_columns():
     offsets, wanted, third = plots.read_gmsk(os.path.join(CASES, "gmsk_spectrum.txt"))
     assert len(offsets) == 41
