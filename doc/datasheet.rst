@@ -311,12 +311,14 @@ idle are given in the README's results, which name their runs. Both output
 stages and the idle-tank holds were changed later to keep every device
 inside the kit's 1.6 V bound, and the README's results give the figures of
 that design. The table below gives every row of the earlier single-band IP
-at the four corners. The
-transistor figures are from the CI run of commit b854f5b (``.ci/run`` on a fresh clone with an
-empty HOME, 2026-12-20). Rows with mismatch give the worst of six
-fixed-seed samples, and the model's rows the worst of its three. The detector_hot row is held at ff_cold's process and
-passives at 1.08 V and 105 C, so its figure stands under ff_cold. Stretch
-rows are printed and gate nothing.
+at the four corners. The transistor figures are from the CI run of commit
+b854f5b (``.ci/run`` on a fresh clone with an empty HOME, 2026-12-20). Rows
+with mismatch give the worst of six fixed-seed samples, and the model's rows
+the worst of its three. The detector rows are of this revision's detector,
+from the CI run of commit 6b10ec5 (``.ci/run`` on a fresh clone with an
+empty HOME, pinned to two cores). The two own detector rows are held at
+ff_cold's process and passives at 105 C, at 1.08 V and at 1.32 V, so their
+figures stand under ff_cold. Stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -428,20 +430,28 @@ rows are printed and gate nothing.
      - CI run of commit b854f5b, chain bench
    * - Detector error (dB)
      - at most 1
-     - 0.051
-     - 0.307
-     - 0.363
-     - 0.332
+     - 0.032
+     - 0.262
+     - 0.112
+     - 0.078
      - schematic
-     - CI run of commit b854f5b, detector bench
+     - CI run of commit 6b10ec5, detector bench
    * - Detector error at ff, 1.08 V, 105 C (dB), own row
      - at most 1
      -
      -
      -
-     - 0.332
+     - 0.130
      - schematic
-     - CI run of commit b854f5b, detector bench
+     - CI run of commit 6b10ec5, detector bench
+   * - Detector error at ff, 1.32 V, 105 C (dB), own row
+     - at most 1
+     -
+     -
+     -
+     - 0.526
+     - schematic
+     - CI run of commit 6b10ec5, detector bench
    * - Test-mode bias shift (%)
      - at most 1
      - 0.784

@@ -54,61 +54,65 @@ frequency plan, test mode, results, curves and power by block of the
 1818 MHz band in one place.
 
 The tables give each row at the four locked corners, from the CI run of
-commit c9ed46b (`.ci/run` on a fresh clone with an empty HOME and nothing
-beside it, so the lock check said N/A, on eight cores: 2,170 s of wall time
-and 15,345 s of user time, section 1.5), which ended in `SIGNOFF PASS` for
-both configurations with all three planted faults of the IP and the layout
-fault of the core caught; the CI run of commit 71dc24e after it gave the
-same figure in every row. Its chain, screen and ripple benches of both
-bands and its 882 MHz test-mode bench integrate with the trapezoidal rule
-at a 20 ps step (40 ps for test mode), and their rows moved against the CI
-run of commit 87cc9b1 before it by the amounts that section 1.5 gives:
-0.1 dB or less in the 1818 MHz band, and in the 882 MHz band 0.03 dB or
-less but for two lines that sit 17 and 48 dB inside their limits (up to
-0.13 and 0.16 dB). Rows with mismatch give the worst of six fixed-seed
-samples, and the model's rows the worst of its three. The chain and screen
-rows read their record through the Hann window from 30 ns (section 1.5), so
-their nominal lower sideband and carrier sit up to 1.4 dB above the figures
-of earlier runs. The first stage (`upconverter`) is drawn, and every bench
+commit 6b10ec5 (`.ci/run` on a fresh clone with an empty HOME and nothing
+beside it, so the lock check said N/A, pinned to two cores: 2,897 s of wall
+time and 5,694 s of user time, section 1.5), which ended in `SIGNOFF PASS`
+for both configurations with all three planted faults of the IP and the
+layout fault of the core caught. Its detector is the one of failure note
+1.48, the only circuit that changed since the CI run of commit c9ed46b.
+Against that run the detector errors fell by up to 0.26 dB, but four
+882 MHz figures rose by up to 0.044 dB, and the taps moved to -6.31 and
+-6.35 dB. The isolation rows moved by -0.5 to +2.2 dB, model_agreement from
+0.651 to 0.632 dB and testmode_control at ss_cold from 0.059 to 0.063 %.
+Every other row moved by one in its last printed digit or less. The chain,
+screen and ripple benches of both bands and the 882 MHz test-mode bench
+integrate with the trapezoidal rule at a 20 ps step (40 ps for test mode,
+section 1.5). Rows with mismatch give the worst of six fixed-seed samples,
+and the model's rows the worst of its three. The chain and screen rows read
+their record through the Hann window from 30 ns (section 1.5), so their
+nominal lower sideband and carrier sit up to 1.4 dB above the figures of
+earlier runs. The first stage (`upconverter`) is drawn, and every bench
 that holds the whole top simulates its extraction with the parallel fingers
 merged (`make extracted`); every other block is simulated on its schematic
 with estimated wire loads, and the detector and cmfb benches hold no drawn
 block. The detector_hot row is held at ff_cold's process and passives at
-1.08 V and 105 C, so its figure stands under ff_cold. The detector error is
-given without mismatch. With mismatch the reading fails at the low end of
-the range on some parts, where the DET current can be at or below zero.
-Every row is met; `signoff/pending` holds one item of the project's own,
-CI's time (section 1.5).
+1.08 V and 105 C, and the detector_hot_high and detector_900_hot_high rows
+at 1.32 V and 105 C, so their figures stand under ff_cold. The detector
+error is given without mismatch. With mismatch the reading fails at the low
+end of the range on some parts, where the DET current can be at or below
+zero. Every row is met; `signoff/pending` holds one item of the project's
+own, CI's time (section 1.5).
 
 The table gives the 1818 MHz band.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| function_tt: 1818 MHz line above every other line from 0.5 to 3 GHz, typical (dB) | at least 20 | 35.7 |  |  |  | extracted core |
-| function: 1818 MHz line above every other line from 0.5 to 3 GHz (dB) | at least 20 | 35.7 | 41.9 | 37.3 | 33.1 | extracted core |
-| pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.79 | -2.50 | 1.33 | 3.21 | extracted core |
-| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.0 | -51.2 | -56.1 | -50.3 | extracted core |
+| function_tt: 1818 MHz line above every other line from 0.5 to 3 GHz, typical (dB) | at least 20 | 35.8 |  |  |  | extracted core |
+| function: 1818 MHz line above every other line from 0.5 to 3 GHz (dB) | at least 20 | 35.8 | 41.9 | 37.4 | 33.1 | extracted core |
+| pout: Output at 1818 MHz into 50 ohm, extracted core (dBm) | at least -8 | 1.79 | -2.49 | 1.34 | 3.21 | extracted core |
+| lsb: Lower sideband at 1782 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -52.0 | -51.2 | -56.2 | -50.4 | extracted core |
 | if_image: IF image at 882 MHz, with mismatch, extracted core, 6 samples (dBc) | at most -30 | -66.6 | -64.5 | -68.2 | -67.4 | extracted core |
 | im3: Third-order product at 1746 MHz (dBc) | at most -35 | -49.9 | -51.0 | -49.3 | -47.9 | extracted core |
 | carrier: Untrimmed carrier leakage at 1800 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.6 | -39.7 | -39.5 | -40.2 | extracted core |
 | lo2_leak: LO2 line at 1350 MHz, with mismatch, 6 samples (dBc) | at most -30 | -40.7 | -38.6 | -39.8 | -40.7 | extracted core |
-| supply_spur: Spurs at 1773 and 1863 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -45.1 | -44.8 | -45.8 | -44.5 | extracted core |
+| supply_spur: Spurs at 1773 and 1863 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -45.1 | -44.8 | -45.8 | -44.6 | extracted core |
 | power: Supply power at typical (mW) | at most 50 | 30.9 |  |  |  | extracted core |
-| isolation_1818: 1818 MHz band selected: wanted line over the largest line at RF_OUT_900, 0.3 to 3 GHz (dB) | at least 40 | 63.2 | 62.8 | 61.7 | 63.0 | extracted core |
-| device_voltage: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 1818 MHz band (V) | at most 1.6 | 1.214 | 1.077 | 1.102 | 1.380 | extracted core |
-| detector: Detector error, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.113 | 0.291 | 0.273 | 0.298 | schematic |
-| detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.391 | schematic |
-| detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.165 | 0.291 | 0.428 | 0.298 | schematic |
-| detector_tap: Squarer gate swing per volt of RF_OUT at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.35 |  |  |  | schematic |
+| isolation_1818: 1818 MHz band selected: wanted line over the largest line at RF_OUT_900, 0.3 to 3 GHz (dB) | at least 40 | 63.3 | 62.3 | 62.5 | 64.6 | extracted core |
+| device_voltage: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 1818 MHz band (V) | at most 1.6 | 1.214 | 1.076 | 1.103 | 1.380 | extracted core |
+| detector: Detector error, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.032 | 0.262 | 0.112 | 0.078 | schematic |
+| detector_hot: Detector error, ff at 1.08 V and 105 C (dB) | at most 1 |  |  |  | 0.130 | schematic |
+| detector_hot_high: Detector error, ff at 1.32 V and 105 C (dB) | at most 1 |  |  |  | 0.526 | schematic |
+| detector_wide: Detector error, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.119 | 0.262 | 0.248 | 0.103 | schematic |
+| detector_tap: Squarer gate swing per volt of RF_OUT at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.31 |  |  |  | schematic |
 | testmode: Largest bias-current shift on entering and leaving test mode within one record (%) | at most 1 | 0.788 | 0.784 | 0.847 | 0.851 | extracted core |
-| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.038 | 0.072 | 0.059 | 0.017 | extracted core |
+| testmode_control: Testmode bench with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.038 | 0.072 | 0.063 | 0.017 | extracted core |
 | cmfb: Phase margin of the common-mode loop at E and F (deg) | at least 45 | 99.6 | 106.8 | 104.3 | 95.2 | schematic |
 | ringdown: Negative-resistance stage, LO and baseband quiet: output envelope 5 ns after a kick over that 1 ns after | at most 0.5 | 0.0012 | 0.0015 | 0.0014 | 0.0014 | extracted core |
 | screen_range: Output at the gain-screen baseband (0.112 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -14.9 | -10.6 | -8.94 | extracted core |
 | screen_margin: Output at the gain-screen baseband at least 1 dB inside the detector's wide range (dBm) | -17 to -5 | -10.4 | -14.9 | -10.6 | -8.94 | extracted core |
-| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 0.651 |  |  |  | model and extracted core |
+| model_agreement: Model against transistors, lower sideband, same mismatch seed, typical, 3 samples (dB) | at most 2 | 0.632 |  |  |  | model and extracted core |
 | model_lsb: Model's lower sideband at tt, nominal, from block runs of the extracted core (dBc) | at most -40 | -55.9 |  |  |  | model and extracted core |
-| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.0 | -51.2 | -56.1 | -50.3 | extracted core |
+| lsb_stretch: Lower sideband at 1782 MHz, stretch, 6 samples (dBc) | at most -40 | -52.0 | -51.2 | -56.2 | -50.4 | extracted core |
 | if_image_stretch: IF image at 882 MHz, stretch, 6 samples (dBc) | at most -40 | -66.6 | -64.5 | -68.2 | -67.4 | extracted core |
 | adjacent_spread: Model with a GMSK baseband: adjacent-channel power of the third-order term, 3 samples, stretch (dBc) | printed | -47.4 |  |  |  | model and extracted core |
 
@@ -117,8 +121,8 @@ The table gives the 882 MHz band.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
 | function_900_tt: 882 MHz line above every other line from 0.3 to 3 GHz, typical (dB) | at least 20 | 38.2 |  |  |  | extracted core |
-| function_900: 882 MHz line above every other line from 0.3 to 3 GHz (dB) | at least 20 | 38.2 | 42.9 | 37.2 | 36.1 | extracted core |
-| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.565 | -5.23 | -0.695 | 2.41 | extracted core |
+| function_900: 882 MHz line above every other line from 0.3 to 3 GHz (dB) | at least 20 | 38.2 | 43.0 | 37.2 | 36.2 | extracted core |
+| pout_900: Output at 882 MHz into 50 ohm at RF_OUT_900 (dBm) | at least -8 | 0.566 | -5.23 | -0.693 | 2.41 | extracted core |
 | lsb_900: First-stage sideband at 918 MHz, with mismatch, 6 samples (dBc) | at most -30 | -44.0 | -46.7 | -43.9 | -41.7 | extracted core |
 | lsb_900_stretch: First-stage sideband at 918 MHz, stretch, 6 samples (dBc) | at most -40 | -44.0 | -46.7 | -43.9 | -41.7 | extracted core |
 | usb_900: Second-stage sideband at 1818 MHz, with mismatch, 6 samples (dBc) | at most -30 | -81.8 | -78.0 | -77.8 | -79.0 | extracted core |
@@ -127,14 +131,15 @@ The table gives the 882 MHz band.
 | im3_900: Third-order product at 954 MHz (dBc) | at most -35 | -49.6 | -52.3 | -49.4 | -46.0 | extracted core |
 | supply_spur_900: Spurs at 837 and 927 MHz from a 10 mVpp 45 MHz square ripple on VDD (dBc) | at most -40 | -43.9 | -43.5 | -44.5 | -44.3 | extracted core |
 | power_900: Supply power at typical, 882 MHz band (mW) | at most 50 | 37.0 |  |  |  | extracted core |
-| isolation_900: 882 MHz band selected: wanted line over the largest line at RF_OUT, 0.3 to 3 GHz (dB) | at least 40 | 56.8 | 56.6 | 55.7 | 57.9 | extracted core |
-| device_voltage_900: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 882 MHz band (V) | at most 1.6 | 1.226 | 1.076 | 1.084 | 1.418 | extracted core |
+| isolation_900: 882 MHz band selected: wanted line over the largest line at RF_OUT, 0.3 to 3 GHz (dB) | at least 40 | 59.0 | 57.8 | 57.7 | 59.8 | extracted core |
+| device_voltage_900: Largest terminal-pair voltage of the output stages' devices and the quads over the record, 882 MHz band (V) | at most 1.6 | 1.226 | 1.076 | 1.084 | 1.417 | extracted core |
 | band_settle: Bias currents within 1 % and tank common mode within 10 mV after a BAND edge (ns) | at most 1000 | 209.4 | 254.4 | 242.8 | 167.9 | extracted core |
-| detector_900: Detector error at 882 MHz, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.036 | 0.431 | 0.413 | 0.242 | schematic |
-| detector_900_wide: Detector error at 882 MHz, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.201 | 0.431 | 0.413 | 0.242 | schematic |
-| detector_900_tap: Squarer gate swing per volt of RF_OUT_900 at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.83 |  |  |  | schematic |
+| detector_900: Detector error at 882 MHz, -18 to -8 dBm in 1 dB steps, after a one-point calibration at -13 dBm (dB) | at most 1 | 0.074 | 0.363 | 0.151 | 0.055 | schematic |
+| detector_900_hot_high: Detector error at 882 MHz, ff at 1.32 V and 105 C (dB) | at most 1 |  |  |  | 0.446 | schematic |
+| detector_900_wide: Detector error at 882 MHz, -18 to -4 dBm in 1 dB steps, after the same calibration at -13 dBm (dB) | at most 1 | 0.245 | 0.363 | 0.426 | 0.255 | schematic |
+| detector_900_tap: Squarer gate swing per volt of RF_OUT_900 at -13 dBm, within 0.5 dB of the single-band detector (dB) | -7.03 to -6.03 | -6.35 |  |  |  | schematic |
 | testmode_900: Largest bias-current shift on entering and leaving test mode, 882 MHz band (%) | at most 1 | 0.788 | 0.784 | 0.847 | 0.853 | extracted core |
-| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.042 | 0.074 | 0.061 | 0.022 | extracted core |
+| testmode_900_control: Testmode bench of the 882 MHz band with TSEL held low: largest apparent bias shift (%) | at most 0.1 | 0.042 | 0.074 | 0.062 | 0.022 | extracted core |
 | ringdown_900: 882 MHz negative-resistance stage, LO and baseband quiet: envelope 10 ns after a kick over that 2 ns after | at most 0.5 | 0.0008 | 0.0010 | 0.0006 | 0.0005 | extracted core |
 | cmfb_900: Phase margin of the common-mode loop at E9 and F9 (deg) | at least 45 | 98.1 | 105.4 | 102.6 | 93.5 | schematic |
 | screen_range_900: 882 MHz output at its gain-screen baseband (0.131 Vpp) inside the detector's range (dBm) | -18 to -8 | -10.4 | -16.5 | -11.6 | -8.51 | extracted core |
@@ -185,62 +190,73 @@ run still ran every bench at the LO-level corners, where the ringdown
 benches printed no figure, so those cells are empty. The locked rows are
 the nominal runs of the CI run of commit 5eaf44e, and their core column is
 the worst of the core's six mismatch samples, because the core's row has no
-nominal run. The screen column is the output at the screen baseband
-(0.112 Vpp in the 1818 MHz band and 0.131 Vpp in the 882 MHz band), the
-detector columns give its error over the locked -18 to -8 dBm range and
-over the wide -18 to -4 dBm range, and the largest pair column is the
-device_voltage figure.
+nominal run. The detector columns are of the detector of failure note 1.48:
+the crossed rows from `signoff sim signoff/crossed/crossed.toml detector
+detector_900` at the seven crossed corners on commit 6b10ec5, nominal, and
+the locked rows from the CI run of that commit. The detector bench drives
+no LO, so the LO-level rows repeat ff_cold_wcs and tt there. The other
+columns keep the earlier detector, whose change moved the isolation of the
+locked corners by -0.5 to +2.2 dB (section 1). The screen column is the
+output at the screen baseband (0.112 Vpp in the 1818 MHz band and 0.131 Vpp
+in the 882 MHz band), the detector columns give its error over the locked
+-18 to -8 dBm range and over the wide -18 to -4 dBm range, and the largest
+pair column is the device_voltage figure.
 
 The table gives the 1818 MHz band.
 
 | Corner | pout (dBm) | margin (dB) | lsb (dBc) | im3 (dBc) | isolation (dB) | spur (dBc) | screen (dBm) | detector (dB) | detector -18 to -4 (dB) | ringdown | cmfb PM (deg) | largest pair (V) | core (dBc) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 35.7 | -56.7 | -50.1 | 63.2 | -45.1 | -10.4 | 0.11 | 0.17 | 0.0012 | 99.6 | 1.211 | -54.2 |
-| ss_hot | -2.5 | 41.9 | -55.6 | -51.2 | 62.8 | -44.8 | -14.9 | 0.29 | 0.29 | 0.0015 | 106.8 | 1.077 | -52.7 |
-| ss_cold | 1.3 | 37.3 | -63.3 | -49.4 | 61.7 | -45.8 | -10.6 | 0.27 | 0.43 | 0.0014 | 104.3 | 1.101 | -53.1 |
-| ff_cold | 3.2 | 33.1 | -53.0 | -48.0 | 63.0 | -44.5 | -9.0 | 0.30 | 0.30 | 0.0014 | 95.2 | 1.378 | -56.0 |
-| sf_hot | -1.9 | 40.4 | -53.1 | -51.6 | 64.1 | -44.7 | -14.2 | 0.10 | 0.10 | 0.0010 | 102.5 | 1.077 | -60.3 |
-| fs_cold | 4.0 | 33.1 | -59.2 | -48.8 | 62.2 | -45.3 | -8.1 | 0.15 | 0.22 | 0.0015 | 98.8 | 1.413 | -61.1 |
-| ff_hot_low | -1.1 | 39.3 | -52.5 | -51.9 | 64.1 | -43.2 | -13.4 | 0.36 | 0.36 | 0.0010 | 103.3 | 1.077 | -60.6 |
-| ss_cold_high | 3.4 | 33.5 | -58.8 | -47.9 | 62.2 | -45.2 | -8.7 | 0.13 | 0.23 | 0.0014 | 99.7 | 1.390 | -61.0 |
-| tt_hot | -0.6 | 38.0 | -53.5 | -51.9 | 63.9 | -44.2 | -13.1 | 0.43 | 0.43 | 0.0011 | 101.6 | 1.196 | -60.5 |
-| ss_hot_bcs | -3.7 | 41.5 | -51.3 | -50.7 | 65.2 | -44.7 | -16.2 | 0.41 | 0.41 | 0.0013 | 101.3 | 1.076 | -61.8 |
-| ff_cold_wcs | 5.2 | 33.0 | -63.2 | -51.4 | 61.7 | -46.7 | -6.5 | 0.21 | 0.23 | 0.0013 | 99.7 | 1.474 | -59.7 |
-| ff_cold_wcs_lo8 | 5.6 | 32.2 | -59.3 | -51.5 | 61.7 | -47.0 | -5.9 | 0.21 | 0.23 |  | 101.1 | 1.504 | -60.6 |
-| tt_lo5 | 1.3 | 36.5 | -52.9 | -49.9 | 63.3 | -44.8 | -11.0 | 0.11 | 0.17 |  | 99.2 | 1.197 | -60.5 |
+| tt | 1.8 | 35.7 | -56.7 | -50.1 | 63.2 | -45.1 | -10.4 | 0.03 | 0.12 | 0.0012 | 99.6 | 1.211 | -54.2 |
+| ss_hot | -2.5 | 41.9 | -55.6 | -51.2 | 62.8 | -44.8 | -14.9 | 0.26 | 0.26 | 0.0015 | 106.8 | 1.077 | -52.7 |
+| ss_cold | 1.3 | 37.3 | -63.3 | -49.4 | 61.7 | -45.8 | -10.6 | 0.11 | 0.25 | 0.0014 | 104.3 | 1.101 | -53.1 |
+| ff_cold | 3.2 | 33.1 | -53.0 | -48.0 | 63.0 | -44.5 | -9.0 | 0.08 | 0.10 | 0.0014 | 95.2 | 1.378 | -56.0 |
+| sf_hot | -1.9 | 40.4 | -53.1 | -51.6 | 64.1 | -44.7 | -14.2 | 0.11 | 0.11 | 0.0010 | 102.5 | 1.077 | -60.3 |
+| fs_cold | 4.0 | 33.1 | -59.2 | -48.8 | 62.2 | -45.3 | -8.1 | 0.03 | 0.15 | 0.0015 | 98.8 | 1.413 | -61.1 |
+| ff_hot_low | -1.1 | 39.3 | -52.5 | -51.9 | 64.1 | -43.2 | -13.4 | 0.12 | 0.12 | 0.0010 | 103.3 | 1.077 | -60.6 |
+| ss_cold_high | 3.4 | 33.5 | -58.8 | -47.9 | 62.2 | -45.2 | -8.7 | 0.04 | 0.17 | 0.0014 | 99.7 | 1.390 | -61.0 |
+| tt_hot | -0.6 | 38.0 | -53.5 | -51.9 | 63.9 | -44.2 | -13.1 | 0.10 | 0.10 | 0.0011 | 101.6 | 1.196 | -60.5 |
+| ss_hot_bcs | -3.7 | 41.5 | -51.3 | -50.7 | 65.2 | -44.7 | -16.2 | 0.32 | 0.32 | 0.0013 | 101.3 | 1.076 | -61.8 |
+| ff_cold_wcs | 5.2 | 33.0 | -63.2 | -51.4 | 61.7 | -46.7 | -6.5 | 0.06 | 0.16 | 0.0013 | 99.7 | 1.474 | -59.7 |
+| ff_cold_wcs_lo8 | 5.6 | 32.2 | -59.3 | -51.5 | 61.7 | -47.0 | -5.9 | 0.06 | 0.16 |  | 101.1 | 1.504 | -60.6 |
+| tt_lo5 | 1.3 | 36.5 | -52.9 | -49.9 | 63.3 | -44.8 | -11.0 | 0.03 | 0.12 |  | 99.2 | 1.197 | -60.5 |
 
 The table gives the 882 MHz band. Its last column is the band-change time
 of the band_settle bench, which covers both edges.
 
 | Corner | pout (dBm) | margin (dB) | lsb (dBc) | im3 (dBc) | isolation (dB) | spur (dBc) | screen (dBm) | detector (dB) | detector -18 to -4 (dB) | ringdown | cmfb PM (deg) | largest pair (V) | settle (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.6 | 38.2 | -45.0 | -49.8 | 56.8 | -43.9 | -10.4 | 0.04 | 0.20 | 0.0008 | 98.1 | 1.226 | 209.4 |
-| ss_hot | -5.2 | 42.9 | -47.7 | -52.7 | 56.6 | -43.5 | -16.5 | 0.43 | 0.43 | 0.0010 | 105.4 | 1.076 | 254.4 |
-| ss_cold | -0.7 | 37.2 | -44.2 | -49.6 | 55.7 | -44.5 | -11.6 | 0.41 | 0.41 | 0.0006 | 102.6 | 1.084 | 242.8 |
-| ff_cold | 2.4 | 36.1 | -42.5 | -46.1 | 57.9 | -44.3 | -8.5 | 0.24 | 0.24 | 0.0005 | 93.5 | 1.417 | 167.9 |
-| sf_hot | -3.3 | 42.7 | -46.1 | -51.3 | 57.5 | -43.7 | -14.4 | 0.12 | 0.25 | 0.0009 | 101.2 | 1.076 | 216.0 |
-| fs_cold | 2.9 | 35.1 | -43.2 | -48.0 | 56.8 | -43.9 | -7.9 | 0.11 | 0.36 | 0.0006 | 97.0 | 1.441 | 202.8 |
-| ff_hot_low | -2.3 | 41.5 | -45.5 | -51.5 | 57.2 | -42.6 | -13.4 | 0.25 | 0.25 | 0.0009 | 102.1 | 1.077 | 211.9 |
-| ss_cold_high | 2.1 | 36.4 | -42.5 | -47.2 | 56.7 | -44.5 | -8.7 | 0.14 | 0.25 | 0.0006 | 98.0 | 1.404 | 207.7 |
-| tt_hot | -2.0 | 41.1 | -45.8 | -52.1 | 57.2 | -43.4 | -13.1 | 0.34 | 0.34 | 0.0010 | 100.2 | 1.196 | 215.8 |
-| ss_hot_bcs | -4.7 | 44.5 | -44.5 | -49.3 | 58.6 | -44.6 | -15.9 | 0.58 | 0.58 | 0.0009 | 100.1 | 1.076 | 183.3 |
-| ff_cold_wcs | 3.7 | 32.5 | -45.4 | -51.9 | 55.8 | -43.5 | -7.1 | 0.14 | 0.38 | 0.0009 | 98.0 | 1.473 | 236.6 |
-| ff_cold_wcs_lo8 | 4.1 | 32.2 | -42.0 | -51.7 | 55.8 | -43.4 | -6.6 | 0.14 | 0.38 |  | 99.5 | 1.500 | 236.6 |
-| tt_lo5 | 0.1 | 38.6 | -45.5 | -49.8 | 56.8 | -43.9 | -10.9 | 0.04 | 0.20 |  | 97.7 | 1.205 | 209.4 |
+| tt | 0.6 | 38.2 | -45.0 | -49.8 | 56.8 | -43.9 | -10.4 | 0.07 | 0.25 | 0.0008 | 98.1 | 1.226 | 209.4 |
+| ss_hot | -5.2 | 42.9 | -47.7 | -52.7 | 56.6 | -43.5 | -16.5 | 0.36 | 0.36 | 0.0010 | 105.4 | 1.076 | 254.4 |
+| ss_cold | -0.7 | 37.2 | -44.2 | -49.6 | 55.7 | -44.5 | -11.6 | 0.15 | 0.43 | 0.0006 | 102.6 | 1.084 | 242.8 |
+| ff_cold | 2.4 | 36.1 | -42.5 | -46.1 | 57.9 | -44.3 | -8.5 | 0.06 | 0.26 | 0.0005 | 93.5 | 1.417 | 167.9 |
+| sf_hot | -3.3 | 42.7 | -46.1 | -51.3 | 57.5 | -43.7 | -14.4 | 0.17 | 0.19 | 0.0009 | 101.2 | 1.076 | 216.0 |
+| fs_cold | 2.9 | 35.1 | -43.2 | -48.0 | 56.8 | -43.9 | -7.9 | 0.10 | 0.33 | 0.0006 | 97.0 | 1.441 | 202.8 |
+| ff_hot_low | -2.3 | 41.5 | -45.5 | -51.5 | 57.2 | -42.6 | -13.4 | 0.06 | 0.20 | 0.0009 | 102.1 | 1.077 | 211.9 |
+| ss_cold_high | 2.1 | 36.4 | -42.5 | -47.2 | 56.7 | -44.5 | -8.7 | 0.10 | 0.34 | 0.0006 | 98.0 | 1.404 | 207.7 |
+| tt_hot | -2.0 | 41.1 | -45.8 | -52.1 | 57.2 | -43.4 | -13.1 | 0.04 | 0.14 | 0.0010 | 100.2 | 1.196 | 215.8 |
+| ss_hot_bcs | -4.7 | 44.5 | -44.5 | -49.3 | 58.6 | -44.6 | -15.9 | 0.40 | 0.40 | 0.0009 | 100.1 | 1.076 | 183.3 |
+| ff_cold_wcs | 3.7 | 32.5 | -45.4 | -51.9 | 55.8 | -43.5 | -7.1 | 0.10 | 0.36 | 0.0009 | 98.0 | 1.473 | 236.6 |
+| ff_cold_wcs_lo8 | 4.1 | 32.2 | -42.0 | -51.7 | 55.8 | -43.4 | -6.6 | 0.10 | 0.36 |  | 99.5 | 1.500 | 236.6 |
+| tt_lo5 | 0.1 | 38.6 | -45.5 | -49.8 | 56.8 | -43.9 | -10.9 | 0.07 | 0.25 |  | 97.7 | 1.205 | 209.4 |
 
-Every block worked at every corner, and every row that holds at the
-crossed corners was met there, including device_voltage and
-device_voltage_900 (1.504 and 1.500 V at most, at ff_cold_wcs_lo8). The
-screen level lies inside the detector's wide range (-18 to -4 dBm) with at
-least 1.5 dB at the low end (ss_hot, -16.5 dBm in the 882 MHz band; the
-lowest crossing is ss_hot_bcs at -16.2 dBm in the 1818 MHz band) and 1.9 dB
-at the high end (ff_cold_wcs_lo8, -5.9 dBm in the 1818 MHz band, and 2.5 dB
-at ff_cold_wcs with the rated LO). The run ends in a non-zero exit,
-because the sign-off command also judges rows there that do not hold at the
-crossed corners: the locked-range screen rows (-18 to -8 dBm) read above
--8 dBm at ff_cold_wcs, ff_cold_wcs_lo8 and, in the 882 MHz band, fs_cold,
-which is the finding of design review R19 that the wide range answers, and
-the tap rows, which hold at tt only, read -7.06 to -6.10 dB elsewhere.
+Every block worked at every corner, and every row that holds at the crossed
+corners was met there, including device_voltage and device_voltage_900
+(1.504 and 1.500 V at most, at ff_cold_wcs_lo8). The screen level lies
+inside the detector's wide range (-18 to -4 dBm) with at least 1.5 dB at
+the low end (ss_hot, -16.5 dBm in the 882 MHz band; the lowest crossing is
+ss_hot_bcs at -16.2 dBm in the 1818 MHz band) and 1.9 dB at the high end
+(ff_cold_wcs_lo8, -5.9 dBm in the 1818 MHz band, and 2.5 dB at ff_cold_wcs
+with the rated LO). The run ends in a non-zero exit, because the sign-off
+command also judges rows there that do not hold at the crossed corners: the
+locked-range screen rows (-18 to -8 dBm) read above -8 dBm at ff_cold_wcs,
+ff_cold_wcs_lo8 and, in the 882 MHz band, fs_cold, which is the finding of
+design review R19 that the wide range answers, and the tap rows, which hold
+at tt only, read -7.06 to -6.10 dB elsewhere. With the detector of failure
+note 1.48 the tap rows read -6.72 to -6.16 dB at the seven crossed corners.
+The same detector benches at tt, 1.32 V and 105 C (`signoff sim
+signoff/upmix.toml detector detector_900 --corner tt --at temp=105 --at
+vdd=1.32` on commit 6b10ec5) give an error of 0.235 dB at 1818 MHz and
+0.190 dB at 882 MHz.
 
 ### 1.3 Mismatch beyond CI
 
@@ -727,6 +743,20 @@ above. The machine ran slower still: the core layout's DRC took 25 s
 against 18 and 19 s in the two runs before and 14 s in the run of 87cc9b1,
 and the chain's runs took 109 s each against 88 s in the run of 71dc24e.
 
+The CI run of commit 6b10ec5, which adds the detector of failure note 1.48
+and its two rows at ff, 1.32 V and 105 C, on a fresh clone with an empty
+HOME and nothing beside it, pinned to two cores (`taskset -c 0,1`, so
+`nproc` gave 2), took 2,897 s of wall time (48.3 minutes) and 5,694 s of
+user time and ended in `SIGNOFF PASS` for both configurations. The core's
+configuration took about 210 s, the IP's rows 2,512 s and its three faults
+170 s. The chain's runs took 31 s each (36 s at 882 MHz), two at a time,
+and the two new detector runs 36 and 50 s. The chain deck at tt, nominal,
+run alone on one core took 30.5 s of user time just before the CI run and
+30.9 s just after, so the CI run took 185 times the user time of one chain
+run. Pinned to two cores the run ends well within CI's 120-minute limit and
+misses the 30-minute aim by 18 minutes; no run of this commit on eight
+cores was made.
+
 ### 1.6 Layout builds at once
 
 The kit's PCell library writes its preprocessed modules to fixed names in
@@ -882,14 +912,15 @@ The model's noise floor is an estimate from `.noise` at the operating point
 with every switch half on. It leaves out the noise that the mixers fold from
 baseband and IF, so the real floor is higher.
 
-CI misses its 30-minute aim and its 12,000 s bar on the machine of its
-last runs: the CI runs of commits c9ed46b, 71dc24e and e7ee7bf took 35.0
-to 36.2 minutes on eight cores and 14,602 to 15,345 s of user time
-(section 1.5), while the machine ran the unchanged core configuration 1.5
-to 1.8 times slower than during the run of commit 87cc9b1, which took
-30.7 minutes and 12,731 s with benches that needed more time. The
-chain-length runs, which take most of that time, now integrate with the
-trapezoidal rule at 20 ps and take 39 % less time than with Gear at 10 ps.
+CI misses its 30-minute aim. The CI run of commit 6b10ec5, pinned to two
+cores, took 48.3 minutes with 5,694 s of user time (section 1.5). On eight
+cores the CI runs of commits c9ed46b, 71dc24e and e7ee7bf took 35.0 to 36.2
+minutes and 14,602 to 15,345 s of user time, over the 12,000 s bar, while
+the machine ran the unchanged core configuration 1.5 to 1.8 times slower
+than during the run of commit 87cc9b1, which took 30.7 minutes and 12,731 s
+with benches that needed more time. The chain-length runs, which take most
+of that time, now integrate with the trapezoidal rule at 20 ps and take 39
+% less time than with Gear at 10 ps.
 
 The chain's record starts 30 ns after the start, while the nominal carrier
 still rings for about 150 ns: it reads up to 0.25 dB off its settled level
