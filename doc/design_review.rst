@@ -199,8 +199,8 @@ below with the fix and the run that covers each.
      - At ff, 1.32 V and 105 C the detector read 2.5 and 3.0 dB low, from
        a standing DET current of -0.22 uA.
      - Serious
-     - Longer return mirror with both cascodes saturated, and lower
-       squarer drains (failure note 1.48).
+     - Longer return mirror, both cascodes saturated, lower squarer
+       drains (failure note 1.48).
      - detector_hot_high and detector_900_hot_high rows
 
 3. Review of the built 1818 MHz IP
