@@ -299,9 +299,9 @@ I is read as the power P_cal + 10 log10(I / I_cal). The detector error is
 given without mismatch. With mismatch the reading fails at the low end of
 the range on some parts, where the DET current can be at or below zero. The
 detector bench drives the buffer directly at 1818 MHz, sets RF_OUT in 1 dB
-steps from -18 to -8 dBm and reads the current at ATEST with TSEL0 high. The
+steps from -18 to -4 dBm and reads the current at ATEST with TSEL0 high. The
 detector error is the largest difference between the power so read and the
-power measured at RF_OUT.
+power measured at RF_OUT, from -18 to -8 dBm and over the wide range.
 
 3. Results
 ==========
